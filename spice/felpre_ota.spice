@@ -18,10 +18,10 @@ xinp     foldn  inp    tail   tail sky130_fd_pr__pfet_01v8_lvt w=950   l=0.5  nf
 * matched to xinp
 xinn     foldp  inn    tail   tail sky130_fd_pr__pfet_01v8_lvt w=950   l=0.5  nf=38
 + ad=137.75  as=145     pd=972.04  ps=1023.2
-* pair nwell on the tail, junction to substrate
-* The combined library has no nwell-to-substrate diode, so the deep-nwell
-* junction model stands in for the pair's well.
-xwell    vss    tail   sky130_fd_pr__model__parasitic__diode_ps2dn area=2575 perim=203
+* The pair's nwell sits on tail. Its junction to substrate is not a device
+* here, because the layout has no device that LVS could match to it; the
+* extraction carries its capacitance. Its leakage, about 2 nA at ff_hot, flows
+* into tail from the 400 uA tail source and moves nothing.
 
 * --------------------------------------------------------------------------
 *  Folding sinks and NMOS cascodes
@@ -63,21 +63,15 @@ xpcasn   outn   vbpc   topn   vdd  sky130_fd_pr__pfet_01v8_lvt w=400   l=1    nf
 *  Compensation
 * --------------------------------------------------------------------------
 
-* 5 pF, phase margin 68 deg in reset at tt
-xcompp   outp   vss    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* matched to xcompp
-xcompn   outn   vss    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* --------------------------------------------------------------------------
-*  Wire loads
-* --------------------------------------------------------------------------
-
-cw_tail    tail   vss    20f
-cw_foldp   foldp  vss    15f
-cw_foldn   foldn  vss    15f
-cw_topp    topp   vss    5f
-cw_topn    topn   vss    5f
-cw_outp    outp   vss    20f
-cw_outn    outn   vss    20f
+* 5.1 pF a side in four 25 um units, the largest square that the kit's
+* generator draws without clamping
+xcompp1  outp   vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcompp2  outp   vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcompp3  outp   vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcompp4  outp   vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcompn1  outn   vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcompn2  outn   vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcompn3  outn   vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcompn4  outn   vss    sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 .ends felpre_ota
