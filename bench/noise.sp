@@ -18,6 +18,10 @@ xprdpc  prbpc prbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 p
 xprdn   prbn  prbn  0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xprdnc  prbnc prbnc 0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
+* common-mode probe, (outp + outn) / 2
+ecmp    cm    cmhalf  outp  0  0.5
+ecmn    cmhalf  0     outn  0  0.5
+
 .control
 op
 let in_dc_err_mv = 1000*max(abs(v(inp)-v(vcm)), abs(v(inn)-v(vcm)))
@@ -31,6 +35,11 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt onoise_spectrum
+
+* output common mode, as a single-ended reader sees it
+noise v(cm) vsp dec 40 10k 100k
+setplot noise3
+wrdata noise_cm.txt onoise_spectrum
 
 ac lin 1 0.1 0.1
 let r_dc_gohm = 1e-9/abs(real(i(vprout)))

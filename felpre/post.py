@@ -60,9 +60,11 @@ def input_guard():
 
 def noise():
     input_guard()
-    data = table("noise.txt")
-    spectrum = measure.column(data, "onoise_spectrum")
-    return {"vno_nv": measure.magnitude_at(measure.column(data, "frequency"), spectrum, CARRIER) * 1e9}
+    figures = {}
+    for name, path in (("vno_nv", "noise.txt"), ("vno_cm_nv", "noise_cm.txt")):
+        data = table(path)
+        figures[name] = measure.magnitude_at(measure.column(data, "frequency"), measure.column(data, "onoise_spectrum"), CARRIER) * 1e9
+    return figures
 
 
 def gain():

@@ -19,18 +19,19 @@ xmp_diode vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=2
 * matches xmp_ref
 
 * NMOS pair, 1 : 4
-xmn_diode vbn  vbn  vss   vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-* unit device, Vdsat 0.17 V at 5 uA, long for matching to the outputs
-xmn_wide1 vbp  vbn  vres  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
+xmn_diode vbn  vbn  vss   vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+* unit device, 64 um^2 of gate, because its flicker noise reaches every
+* mirrored current and was the largest part of the output common-mode noise
+xmn_wide1 vbp  vbn  vres  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
 * four units, K = 4
-xmn_wide2 vbp  vbn  vres  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-xmn_wide3 vbp  vbn  vres  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-xmn_wide4 vbp  vbn  vres  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
+xmn_wide2 vbp  vbn  vres  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmn_wide3 vbp  vbn  vres  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmn_wide4 vbp  vbn  vres  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * gm-setting resistor
 xres      vres vss  vss   sky130_fd_pr__res_high_po_0p69  l=39.5
@@ -58,28 +59,28 @@ xstart_kick   vbp     startup vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.5
 * --------------------------------------------------------------------------
 
 * sinks for the core's PMOS side
-xsink_ibp_a   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
+xsink_ibp_a   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
 * eight units of xmn_diode, saturated from 0.6 V at ff_hot
-xsink_ibp_b   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-xsink_ibp_c   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-xsink_ibp_d   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-xsink_ibp_e   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-xsink_ibp_f   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-xsink_ibp_g   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-xsink_ibp_h   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
-xsink_ibpc_a  ibpc  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
+xsink_ibp_b   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xsink_ibp_c   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xsink_ibp_d   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xsink_ibp_e   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xsink_ibp_f   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xsink_ibp_g   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xsink_ibp_h   ibp   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xsink_ibpc_a  ibpc  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
 * two units of xmn_diode
-xsink_ibpc_b  ibpc  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2
-+ ad=0.58  as=0.58  pd=5.16  ps=5.16
+xsink_ibpc_b  ibpc  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=8
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * sources for the core's NMOS side
 xsource_ibn_a   ibn   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=2
@@ -106,15 +107,24 @@ xsource_ibnc_b  ibnc  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=12  l=2
 + ad=3.48  as=3.48  pd=25.16  ps=25.16
 
 * --------------------------------------------------------------------------
-*  Pseudo-resistor bias, 260 nA at tt
+*  Pseudo-resistor bias, 230 nA at tt
 * --------------------------------------------------------------------------
 
-xsink_pr   vbpr  vbn   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8
-+ ad=0.12  as=0.12  pd=2.0  ps=2.0
-* one nineteenth of xmn_diode, narrow and long
+* four units of 2/8 in series, about a twenty-first of xmn_diode
+* Full-width units keep the ratio within 4% over the corners, where one
+* narrow device drifted by a third against the larger diode.
+xsink_pr1  vbpr  vbn   pr1  vss  sky130_fd_pr__nfet_01v8  w=2  l=8
++ ad=0.58  as=0.58  pd=5.16  ps=5.16
+xsink_pr2  pr1   vbn   pr2  vss  sky130_fd_pr__nfet_01v8  w=2  l=8
++ ad=0.58  as=0.58  pd=5.16  ps=5.16
+xsink_pr3  pr2   vbn   pr3  vss  sky130_fd_pr__nfet_01v8  w=2  l=8
++ ad=0.58  as=0.58  pd=5.16  ps=5.16
+xsink_pr4  pr3   vbn   vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=8
++ ad=0.58  as=0.58  pd=5.16  ps=5.16
 xdiode_pr1 vbpr  vbpr  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=2
 + ad=2.9  as=2.9  pd=21.16  ps=21.16
-* five units of a buffer tail, so each tail gets 100 nA at tt
+* xtail_in of the DC path in five units, so each follower tail carries
+* about 210 nA at tt
 xdiode_pr2 vbpr  vbpr  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=2
 + ad=2.9  as=2.9  pd=21.16  ps=21.16
 xdiode_pr3 vbpr  vbpr  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=2

@@ -35,8 +35,9 @@ xcsense  dsense sense  ctail  ctail sky130_fd_pr__pfet_01v8_lvt w=120   l=1    n
 * matched to xcsense
 xcref    dref   vcm    ctail  ctail sky130_fd_pr__pfet_01v8_lvt w=120   l=1    nf=12
 + ad=8.7     as=11.6    pd=63.48   ps=84.64
-* pair nwell on ctail, junction to substrate
-xcwell   vss    ctail  sky130_fd_pr__model__parasitic__diode_ps2dn area=210 perim=58
+* The pair's nwell sits on ctail. Its junction to substrate is left to the
+* extraction, which carries its capacitance; its leakage of under 1 nA at
+* ff_hot comes from the 60 uA tail source and moves nothing.
 
 * diode loads
 * 8 fingers, 18 uA, dref pole near 24 MHz
@@ -59,10 +60,12 @@ xcxsense dsense gxsense vss   vss  sky130_fd_pr__nfet_01v8    w=36    l=1.5  nf=
 + ad=5.22    as=6.96    pd=39.48   ps=52.64
 
 * gate filter
-* 1 MOhm into 0.27 pF of gate and 0.24 pF across, zero near 200 kHz
-xrxref   dsense gxref  vss  sky130_fd_pr__res_high_po_0p35 l=1080
-xrxsense dref   gxsense vss sky130_fd_pr__res_high_po_0p35 l=1080
-xcx      gxref  gxsense sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* 250 kOhm into 0.27 pF of gate and 1.37 pF across, zero near 200 kHz. The
+* resistors' thermal noise reaches the output common mode, so they are a
+* quarter of the first 1 MOhm with four times the capacitance.
+xrxref   dsense gxref  vss  sky130_fd_pr__res_high_po_0p35 l=270
+xrxsense dref   gxsense vss sky130_fd_pr__res_high_po_0p35 l=270
+xcx      gxref  gxsense sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * --------------------------------------------------------------------------
 *  Steered share of the sinks
@@ -74,22 +77,5 @@ xsteerp  foldp  dref   vss    vss  sky130_fd_pr__nfet_01v8    w=120   l=1.5  nf=
 * matched to xsteerp
 xsteern  foldn  dref   vss    vss  sky130_fd_pr__nfet_01v8    w=120   l=1.5  nf=20
 + ad=17.4    as=19.14   pd=131.6   ps=144.76
-
-* --------------------------------------------------------------------------
-*  Wire loads
-* --------------------------------------------------------------------------
-
-cw_sense   sense  vss    10f
-cw_rsp1    rsp1   vss    2f
-cw_rsp2    rsp2   vss    2f
-cw_rsp3    rsp3   vss    2f
-cw_rsn1    rsn1   vss    2f
-cw_rsn2    rsn2   vss    2f
-cw_rsn3    rsn3   vss    2f
-cw_ctail   ctail  vss    5f
-cw_dsense  dsense vss    3f
-cw_dref    dref   vss    10f
-cw_gxref   gxref  vss    3f
-cw_gxsense gxsense vss   3f
 
 .ends felpre_cmfb

@@ -83,23 +83,10 @@ xbnk4    ibn    ibnc   nbm    vss  sky130_fd_pr__nfet_01v8    w=36    l=0.5  nf=
 * two units of xsinkp, triode, sets the sinks' Vds
 xbnr     ncr    ibn    vss    vss  sky130_fd_pr__nfet_01v8    w=48    l=4    nf=2
 + ad=6.96    as=13.92   pd=49.16   ps=98.32
-* 18 times the cascode density, sink Vds near 0.18 V
-xbnc     ibnc   ibnc   ncr    vss  sky130_fd_pr__nfet_01v8    w=2     l=0.5  nf=1
-+ ad=0.58    as=0.58    pd=5.16    ps=5.16
-
-* --------------------------------------------------------------------------
-*  Wire loads
-* --------------------------------------------------------------------------
-
-cw_foldp   foldp  vss    5f
-cw_foldn   foldn  vss    5f
-cw_pcr     pcr    vss    2f
-cw_ncr     ncr    vss    2f
-cw_pbm     pbm    vss    5f
-cw_nbm     nbm    vss    5f
-cw_ibp     ibp    vss    10f
-cw_ibpc    ibpc   vss    10f
-cw_ibn     ibn    vss    10f
-cw_ibnc    ibnc   vss    10f
+* Nine times the cascode density. The sinks then sit at 0.135 V at tt and
+* at their Vdsat at ff_hot, which leaves the cascodes saturated down to a
+* 0.25 V output at ff_hot (0.30 V with the old half width).
+xbnc     ibnc   ibnc   ncr    vss  sky130_fd_pr__nfet_01v8    w=4     l=0.5  nf=1
++ ad=1.16    as=1.16    pd=8.58    ps=8.58
 
 .ends felpre_core
