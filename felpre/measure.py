@@ -209,16 +209,20 @@ def phase_margin(frequency, gain):
 
 def start_time(time, supply, current, supply_final, floor):
     """max(0, t_settle - t90): t90 when the supply first reaches 90% of its final value,
-    t_settle the time from which |current| stays within 10% of its value at the end."""
+    t_settle the time from which |current| stays within 10% of its value at the end.
+
+    A current that ends under floor never started, and gets the whole run after t90,
+    so that a dead reference fails its row with a value rather than giving none.
+    """
     time, supply, current = (np.asarray(item, float) for item in (time, supply, current))
     if len(time) < 4 or np.any(np.diff(time) < 0):
         raise MeasureError("the time column is too short or not increasing")
-    final = abs(current[-1])
-    if final < floor:
-        raise MeasureError(f"the current ends at {final:.3g} A, under {floor:.3g} A: the reference did not start")
     reached = np.flatnonzero(supply >= 0.9 * supply_final)
     if len(reached) == 0:
         raise MeasureError("the supply never reaches 90% of its final value")
+    final = abs(current[-1])
+    if final < floor:
+        return float(time[-1] - time[reached[0]])
     outside = np.flatnonzero(np.abs(np.abs(current) - final) > 0.1 * final)
     settle = time[0] if len(outside) == 0 else time[outside[-1] + 1] if outside[-1] + 1 < len(time) else time[-1]
     return max(0.0, float(settle - time[reached[0]]))

@@ -20,7 +20,8 @@ CARRIER = 27e3
 SENSE_FARAD = 1e-12
 REFERENCE = 0.7
 GUARD_MV = 20.0
-DESIGN_CURRENT = 10e-6
+# current that the startup bench meters on ibp at tt
+DESIGN_CURRENT = 40e-6
 
 
 def folder():

@@ -216,10 +216,15 @@ def test_start_time_is_zero_when_settled_before_the_supply():
     assert measure.start_time(time, supply, current, 1.8, 2e-6) == 0.0
 
 
-def test_start_time_refuses_a_reference_that_never_started():
+def test_start_time_of_a_reference_that_never_started_is_the_run():
     time, supply, current = ramp_and_current(3e-6, 2e-6, final=1e-6)
+    assert measure.start_time(time, supply, current, 1.8, 2e-6) == pytest.approx(60e-6 - 1.9e-6, rel=1e-3)
+
+
+def test_start_time_needs_the_supply_to_rise():
+    time, supply, current = ramp_and_current(3e-6, 2e-6)
     with pytest.raises(MeasureError):
-        measure.start_time(time, supply, current, 1.8, 2e-6)
+        measure.start_time(time, 0.5 * supply, current, 1.8, 2e-6)
 
 
 def test_zero_crossing_of_a_line():

@@ -81,13 +81,24 @@ def test_missing_table_fails(tmp_path, monkeypatch, capsys):
     assert figures == {"flat_db": "failed", "bw_khz": "failed"}
 
 
-def test_startup_from_a_table(tmp_path, monkeypatch, capsys):
+def startup_folder(folder, final):
     time = np.linspace(0, 50e-6, 50001)
     supply = np.clip((time - 1e-6) / 1e-6, 0, 1) * 1.8
-    current = -10e-6 * np.where(time > 4e-6, 1 - np.exp(-(time - 4e-6) / 1e-6), 0)
-    write_table(tmp_path / "startup.txt", {"time": time, "v(vdd)": supply, "i(vibp)": current})
+    current = -final * np.where(time > 4e-6, 1 - np.exp(-(time - 4e-6) / 1e-6), 0)
+    write_table(folder / "startup.txt", {"time": time, "v(vdd)": supply, "i(vibp)": current})
+
+
+def test_startup_from_a_table(tmp_path, monkeypatch, capsys):
+    startup_folder(tmp_path, 40e-6)
     code, figures = run(monkeypatch, tmp_path, "startup", capsys)
     assert float(figures["t_start_us"]) == pytest.approx(4 + math.log(10) - 1.9, rel=0.01)
+
+
+def test_startup_at_a_twentieth_of_its_current_fails_its_row(tmp_path, monkeypatch, capsys):
+    startup_folder(tmp_path, 2e-6)
+    code, figures = run(monkeypatch, tmp_path, "startup", capsys)
+    assert code == 0
+    assert float(figures["t_start_us"]) == pytest.approx(50 - 1.9, rel=1e-3)
 
 
 def test_rectify_from_a_table(tmp_path, monkeypatch, capsys):
