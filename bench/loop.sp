@@ -3,6 +3,7 @@
 *  loop.sp      loop gains broken at the core outputs
 * ==========================================================================
 .param vdd=1.8 range4p=0
+.include ../spice/felpre.spice
 .include ../spice/felpre_core.spice
 
 * supply, reference and range
@@ -23,24 +24,10 @@ csn   sn  inn 1p
 cpp   inp 0   0.5p
 cpn   inn 0   0.5p
 
-* the circuit of felpre, broken between the core's outputs (driver side) and
-* everything they drive (load side: CMFB sense, feedback, loads)
-xcore  vdd 0 inp inn drvp drvn loadp loadn vcm ibp ibpc ibn ibnc  felpre_core
-xbias  vdd 0 ibp ibpc ibn ibnc vbpr                            felpre_bias
-xfbp   vdd 0 inp loadn sel_4p rst_fb                           felpre_feedback
-xfbn   vdd 0 inn loadp sel_4p rst_fb                           felpre_feedback
-xprp   vdd 0 inp loadn vbpr                                    felpre_pseudores
-xprn   vdd 0 inn loadp vbpr                                    felpre_pseudores
-clp    loadp 0 2p
-cln    loadn 0 2p
-
-* wire loads of the top level
-cwinp   inp   0     8f
-cwinn   inn   0     8f
-cwxp    inp   loadn 2f
-cwxn    inn   loadp 2f
-cwoutp  loadp 0     25f
-cwoutn  loadn 0     25f
+* whole circuit, its core outputs apart from the nets they drive
+xdut  vdd 0 inp inn drvp drvn loadp loadn vcm sel_4p rst_fb  felpre_open
+clp   loadp 0 2p
+cln   loadn 0 2p
 
 * injection
 * vx: v(load) - v(driver); ix: current into the driver side

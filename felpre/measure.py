@@ -98,6 +98,11 @@ def minimum_over_periods(time, value, frequency, periods, end=None):
     return float(np.min(sampled))
 
 
+def maximum_over_periods(time, value, frequency, periods, end=None):
+    grid, sampled = _window(time, value, frequency, periods, end)
+    return float(np.max(sampled))
+
+
 # -----------------------------------------------------------------------------
 #  Gain against the capacitor ratio
 # -----------------------------------------------------------------------------

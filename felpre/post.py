@@ -77,8 +77,11 @@ def gain():
     feedback = measure.capacitance(measure.tone(time, measure.column(data, "icf"), CARRIER, 2),
                                    measure.tone(time, measure.column(data, "vcf"), CARRIER, 2), CARRIER)
     sink = min(measure.minimum_over_periods(time, measure.column(data, name), CARRIER, 2) for name in ("vsinkp", "vsinkn"))
+    cascode = min(measure.minimum_over_periods(time, measure.column(data, name), CARRIER, 2) for name in ("casp", "casn"))
+    stack = max(measure.maximum_over_periods(time, measure.column(data, name), CARRIER, 2) for name in ("stackp", "stackn"))
     return {"err_pct": abs(measure.gain_error_pct(output, source, SENSE_FARAD, feedback)),
-            "gain": abs(output) / abs(source), "cf_pf": feedback * 1e12, "sink_vds_min_mv": sink * 1e3}
+            "gain": abs(output) / abs(source), "cf_pf": feedback * 1e12, "sink_vds_min_mv": sink * 1e3,
+            "casc_margin_mv": cascode * 1e3, "stack_min_mv": stack * 1e3}
 
 
 def ac():
@@ -109,6 +112,13 @@ def loop():
         figures[name] = margin
         figures[name.replace("pm", "fc").replace("_deg", "_mhz")] = crossover / 1e6
     return figures
+
+
+def core_loop():
+    data = table("loop_dm.txt")
+    gain = measure.loop_gain(*(measure.column(data, part) for part in ("va", "vb", "ifw", "idr")))
+    margin, crossover = measure.phase_margin(measure.column(data, "frequency"), gain)
+    return {"pm_deg": margin, "fc_mhz": crossover / 1e6}
 
 
 def idd():
@@ -162,8 +172,8 @@ def function():
             "release_phase_deg": measure.worst(phases)}
 
 
-BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
-MAIN_FIGURES = {"noise": ["vno_nv"], "gain": ["err_pct"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db"], "loop": ["pm_deg", "pm_cm_deg"],
+BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
+MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv"], "gain": ["err_pct", "casc_margin_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"],
                 "idd": ["idd_ma"], "startup": ["t_start_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv"]}
 
 

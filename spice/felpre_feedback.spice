@@ -18,10 +18,10 @@ xcf2 top out sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * as xseries and xshunt share one on top.
 xreset  in  rst    out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.0 ps=2.0
-* junction leakage; 30 kOhm at ss_cold still settles in under 1 us
+* junction leakage; 53 kOhm at ss_cold still settles in under 1 us
 xseries in  sel    top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.0 ps=1.0
-* junction leakage; 30 kOhm with Cf2 leaves 0.01% at 27 kHz
+* junction leakage; 53 kOhm at ss_cold with Cf2 leaves 0.02% at 27 kHz
 xshunt  top sel_b  out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.0 ps=2.0
 * only bleeds Cf2, which holds no charge

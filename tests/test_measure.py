@@ -45,6 +45,7 @@ def test_mean_and_minimum_over_periods():
     time, value = carrier(0.2, offset=0.7)
     assert measure.mean_over_periods(time, value, CARRIER, 1) == pytest.approx(0.7, abs=1e-5)
     assert measure.minimum_over_periods(time, value, CARRIER, 1) == pytest.approx(0.5, abs=1e-4)
+    assert measure.maximum_over_periods(time, value, CARRIER, 1) == pytest.approx(0.9, abs=1e-4)
 
 
 def test_window_refuses_time_going_backwards():

@@ -17,11 +17,15 @@ def write_table(path, columns):
     path.write_text(" " + "  ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def gain_folder(folder, output_amplitude, guard_mv=1.5, feedback=2e-12):
+def gain_folder(folder, output_amplitude, guard_mv=1.5, feedback=2e-12, swap=False, drop=None):
     time = np.linspace(0, 4 / CARRIER, 4001)
     phase = 2 * math.pi * CARRIER * time
     across = 0.2 * np.sin(phase)
-    write_table(folder / "gain.txt", {
+    stacks = [0.24 + 0.01 * np.sin(phase), 0.22 - 0.03 * np.sin(phase)]
+    margins = [0.30 + 0.10 * np.sin(phase), 0.35 - 0.20 * np.sin(phase)]
+    if swap:
+        stacks, margins = stacks[::-1], margins[::-1]
+    columns = {
         "time": time,
         "vout": output_amplitude * np.sin(phase),
         "vsrc": 0.8 * np.sin(phase),
@@ -29,7 +33,13 @@ def gain_folder(folder, output_amplitude, guard_mv=1.5, feedback=2e-12):
         "icf": feedback * np.gradient(across, time),
         "vsinkp": 0.25 + 0.05 * np.sin(phase),
         "vsinkn": 0.25 - 0.04 * np.sin(phase),
-    })
+        "stackp": stacks[0],
+        "stackn": stacks[1],
+        "casp": margins[0],
+        "casn": margins[1],
+    }
+    columns.pop(drop, None)
+    write_table(folder / "gain.txt", columns)
     (folder / "run.log").write_text(f"in_dc_err_mv = {guard_mv}\n")
 
 
@@ -46,6 +56,22 @@ def test_gain_of_an_exact_ratio(tmp_path, monkeypatch, capsys):
     assert float(figures["err_pct"]) == pytest.approx(0.0, abs=0.02)
     assert float(figures["cf_pf"]) == pytest.approx(2.0, rel=1e-3)
     assert float(figures["sink_vds_min_mv"]) == pytest.approx(200.0, abs=0.5)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_cascode_figures_take_the_worse_side(tmp_path, monkeypatch, capsys, swap):
+    gain_folder(tmp_path, 0.4, swap=swap)
+    code, figures = run(monkeypatch, tmp_path, "gain", capsys)
+    assert code == 0
+    assert float(figures["stack_min_mv"]) == pytest.approx(250.0, abs=0.5)
+    assert float(figures["casc_margin_mv"]) == pytest.approx(150.0, abs=0.5)
+
+
+def test_gain_fails_without_a_cascode_column(tmp_path, monkeypatch, capsys):
+    gain_folder(tmp_path, 0.4, drop="casn")
+    code, figures = run(monkeypatch, tmp_path, "gain", capsys)
+    assert code == 1
+    assert figures["casc_margin_mv"] == "failed"
 
 
 def test_gain_error_is_printed_as_a_size(tmp_path, monkeypatch, capsys):
@@ -175,3 +201,64 @@ def test_function_needs_a_ready_in_each_range(tmp_path, monkeypatch, capsys):
     code, figures = run(monkeypatch, tmp_path, "function", capsys)
     assert code == 1
     assert figures["amp_err_pct"] == "failed"
+
+
+def noise_folder(folder, differential, common, skip_common=False):
+    frequency = np.logspace(4, 5, 41)
+    write_table(folder / "noise.txt", {"frequency": frequency, "onoise_spectrum": differential * (1 + 1e4 / frequency)})
+    if not skip_common:
+        write_table(folder / "noise_cm.txt", {"frequency": frequency, "onoise_spectrum": common * np.ones_like(frequency)})
+    (folder / "run.log").write_text("in_dc_err_mv = 1.5\n")
+
+
+def test_noise_reads_each_output_at_the_carrier(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path, 40e-9, 220e-9)
+    code, figures = run(monkeypatch, tmp_path, "noise", capsys)
+    assert code == 0
+    assert float(figures["vno_nv"]) == pytest.approx(40 * (1 + 1 / 2.7), rel=0.01)
+    assert float(figures["vno_cm_nv"]) == pytest.approx(220.0, rel=1e-3)
+
+
+def test_noise_fails_without_the_common_mode_run(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path, 40e-9, 220e-9, skip_common=True)
+    code, figures = run(monkeypatch, tmp_path, "noise", capsys)
+    assert code == 1
+    assert figures["vno_cm_nv"] == "failed"
+
+
+def loop_folder(folder, second_pole, sign=1):
+    frequency = np.logspace(2, 9, 1401)
+    gain = 1000.0 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / second_pole)
+    load = 1 / (2j * math.pi * frequency * 2e-12)
+    driver_impedance = 2e3
+    node = 1 / (1 / load + (1 + gain) / driver_impedance)
+    columns = {"va": 1 / (1 + gain + driver_impedance / load) - 1, "vb": 1 / (1 + gain + driver_impedance / load),
+               "ifw": sign * node / load, "idr": sign * node / load - 1}
+    names = ["frequency"] + [name for name in columns for _ in range(2)]
+    rows = [[f] + [part for name in columns for part in (columns[name][k].real, columns[name][k].imag)]
+            for k, f in enumerate(frequency)]
+    (folder / "loop_dm.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def test_core_loop_margin_of_two_poles(tmp_path, monkeypatch, capsys):
+    loop_folder(tmp_path, 1e6)
+    code, figures = run(monkeypatch, tmp_path, "core_loop", capsys)
+    assert code == 0
+    assert 45 < float(figures["pm_deg"]) < 53
+    loop_folder(tmp_path, 4e6)
+    code, figures = run(monkeypatch, tmp_path, "core_loop", capsys)
+    assert float(figures["pm_deg"]) > 65
+
+
+def test_core_loop_with_the_current_sign_swapped_moves(tmp_path, monkeypatch, capsys):
+    loop_folder(tmp_path, 1e6)
+    code, right = run(monkeypatch, tmp_path, "core_loop", capsys)
+    loop_folder(tmp_path, 1e6, sign=-1)
+    code, swapped = run(monkeypatch, tmp_path, "core_loop", capsys)
+    assert swapped["pm_deg"] == "failed" or abs(float(swapped["pm_deg"]) - float(right["pm_deg"])) > 1
+
+
+def test_core_loop_fails_without_its_table(tmp_path, monkeypatch, capsys):
+    code, figures = run(monkeypatch, tmp_path, "core_loop", capsys)
+    assert code == 1
+    assert figures["pm_deg"] == "failed"
