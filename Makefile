@@ -3,8 +3,10 @@
 # =============================================================================
 CONFIG ?= signoff/felpre.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build typical signoff test sweep clean
+.PHONY: all deps build cosim layout plots typical signoff test sweep clean
 
 all: build
 
@@ -12,9 +14,23 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
+build: cosim layout
+
 # co-simulation image of the control logic
-build:
+cosim:
 	bash scripts/build_cosim.sh
+
+# drawn core, GDS in build/layout
+# Magic exits 0 after a Tcl error, so the GDS itself is checked.
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/felpre_core.tcl > magic.log 2>&1 </dev/null; \
+	    status=$$?; grep -E "^felpre_core|felpre_core.tcl:" magic.log; \
+	    test $$status -eq 0 && test -s felpre_core.gds || { tail -n 20 magic.log; exit 1; }
+
+# picture of the drawn core
+plots: layout
+	$(KLAYOUT_PYTHON) scripts/layout_plot.py
 
 # whole circuit at typical, with its figures
 typical: deps build

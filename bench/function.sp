@@ -70,6 +70,7 @@ xcf2     vdd 0 cf2in cfout 0   0  felpre_feedback
 xcf4     vdd 0 cf4in cfout vdd 0  felpre_feedback
 
 .control
+save outp outn sp_src sn_src rst_fb sel_4p ready cfout cf2in cf4in vcf2in#branch vcf4in#branch
 tran 20n 230u 0 20n uic
 set wr_singlescale
 set wr_vecnames

@@ -20,9 +20,10 @@ xprdnc  prbnc prbnc 0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96
 
 * tail probe
 * One finger of xtail, driven by copies of its gate and drain voltages, has
-* the tail's Vdsat without loading it.
-etailg  tailg  0  xdut.xopen.ibp             0  1
-etaild  taild  0  xdut.xopen.xcore.xota.tail  0  1
+* the tail's Vdsat without loading it. The extracted core names the OTA's
+* tail xota_tail, so this bench needs the layout (not --schematic).
+etailg  tailg  0  xdut.xopen.ibp               0  1
+etaild  taild  0  xdut.xopen.xcore.xota_tail   0  1
 xtailp  taild  tailg  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=30  l=3
 + ad=8.7  as=8.7  pd=61.16  ps=61.16
 
@@ -34,7 +35,7 @@ ecmn    cmhalf  0     outn  0  0.5
 op
 let in_dc_err_mv = 1000*max(abs(v(inp)-v(vcm)), abs(v(inn)-v(vcm)))
 print in_dc_err_mv
-let tail_vsd_mv = 1000*(v(vdd)-v(xdut.xopen.xcore.xota.tail))
+let tail_vsd_mv = 1000*(v(vdd)-v(xdut.xopen.xcore.xota_tail))
 let tail_margin_mv = tail_vsd_mv-1000*abs(@m.xtailp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 print tail_vsd_mv tail_margin_mv
 

@@ -28,7 +28,7 @@ cln    outn  0  2p
 * Gear integration, because trapezoidal ringing on the stiff bias lines shows up
 * as a false 20% swing of the meter current.
 .option gmin=1e-15 method=gear
-.tran 1n {tstop} 0 {min(100n, 20n*ramp_us)} uic
+.tran 1n {tstop} 0 {min(1u, 20n*ramp_us)} uic
 .meas tran ibp_end_ua find par('i(vibp)*1e6') at={tstop - 1n}
 
 .control

@@ -5,16 +5,16 @@
 Design review
 =============
 
-1 Result
---------
+1 Review of the plan
+--------------------
 
-The plan was reviewed before design work by reviewers who had only the
-specification, the plan and the locked limits, and who worked concrete cases
-through it by hand. A second reading of the plan later added case S1, and the first
-simulations added case S2. The changed DC path and CMFB were reviewed again
-in the same way, which added case S3. Every
-finding below changed the plan or the benches, and none eased a limit. The
-table gives each failing case, its severity, the fix and the run that covers it.
+The plan was reviewed before design work against the specification and the
+locked limits, by working concrete cases through it by hand. A second reading
+of the plan later added case S1, and the first simulations added case S2. The
+changed DC path and CMFB were reviewed again in the same way, which added case
+S3. Every finding below changed the plan or the benches, and none eased a
+limit. The table gives each failing case, its severity, the fix and the run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,95 @@ table gives each failing case, its severity, the fix and the run that covers it.
        halves and replicas of 16 times the area at the same W/L. The rectify
        row runs ten fixed-seed mismatch samples at every corner.
      - rectify row, 10 samples at each corner (worst 28.9 mV at ff_cold).
+
+2 Review of the first circuit
+-----------------------------
+
+The first circuit, with every block on transistors and every built row met on
+the schematic, was reviewed by reading its netlists, benches and
+post-processing and by short runs of its own benches, of the kit's
+generators and of its diode models. The table gives each case with the fix
+and the run that now covers it. Figures marked extracted come from the runs
+of signoff/felpre.toml and signoff/felpre_core.toml on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``make typical`` exited 1 on a fresh clone, because the output
+       common-mode error at tt (0.0175 mV) read as a figure printed without
+       its unit's prefix.
+     - high
+     - The function bench lists vocm_err_mv in as_printed.
+     - ``make typical`` on a clean clone, which CI's set-up runs.
+   * - C2
+     - The 50 x 50 um compensation MIMs exceed the generator's 30 um limit,
+       which drew 30 x 30 um with only a message.
+     - high
+     - Four 25 x 25 um units per output, in the schematic and the drawn
+       OTA. The feedback MIMs (31.47 um) are not drawn yet, and must be split
+       the same way when they are.
+     - LVS of felpre_core.
+   * - C3
+     - The pair wells' stand-in diodes in the OTA and CMFB have no drawn
+       device, so LVS could not match them.
+     - high
+     - Both taken out. The leakage (about 2 nA at ff_hot) now flows from the
+       tail sources, and the extraction carries the wells' capacitance.
+     - LVS of felpre_core.
+   * - C4
+     - The DC path's well diodes were written in m^2 and m, so with the kit's
+       scale they leaked 1 pA and added no capacitance.
+     - medium
+     - See section 3.
+     - noise and rectify rows at every corner.
+   * - C5
+     - The start-up floor was 20% of 10 uA against 40 uA metered on ibp, and
+       a dead reference gave no value.
+     - medium
+     - The floor is 20% of the metered 40 uA, and a current that ends under
+       it gives the run's length after t90 as the start time.
+     - startup row and fault, tests of felpre/measure.py and felpre/post.py.
+   * - C6
+     - The loop bench repeated the top level's wiring by hand.
+     - low
+     - felpre_open holds the whole circuit with the core's outputs apart from
+       the nets they drive. felpre joins them and the loop bench breaks them.
+     - pm_2p, pm_4p and pm_cm rows.
+   * - C7
+     - At ff_hot the low-side stack needed 0.304 V, so the NMOS cascode left
+       saturation before the 0.26 V output that a reset released at a carrier
+       peak reaches.
+     - medium
+     - The cascode bias diode xbnc is twice as wide. The stack needs 0.244 V
+       at ff_hot. The gain bench prints stack_min_mv (fold voltage plus the
+       cascode's Vdsat, worst over the period) and casc_margin_mv (the margin
+       at the bench's lowest output) from a probe driven by copies of the
+       cascode's voltages.
+     - gain bench at every corner.
+   * - C8
+     - Size comments contradicted the simulations (switch resistance, the
+       follower's tail current).
+     - low
+     - The feedback switches read 53 kOhm at ss_cold and the follower's tail
+       210 nA at tt.
+     - design-time runs named in the comments.
+   * - C9
+     - The DC path carried over half the output noise power at tt, led by
+       the input-side follower.
+     - high
+     - Three recorded attempts, in doc/attempts.
+     - noise, rectify, flat and function rows.
+   * - C10
+     - Each output carried about 300 nV/rtHz of common-mode noise.
+     - risk
+     - The bias block's vbn units are 8 x 8 um and the CMFB's gate filter
+       250 kOhm with 1.37 pF. The noise bench prints vno_cm_nv (220 nV/rtHz
+       at tt, extracted) and the datasheet states it.
+     - noise bench at every corner.

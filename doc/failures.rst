@@ -96,3 +96,59 @@ the README.
     area gave 39.7 nV/rtHz but 65 mV of rectify level, so the noise stretch
     row stays missed.
 
+
+13. Bias reference units set the common-mode noise
+    The output common mode carried about 300 nV/rtHz at tt, and the largest
+    single share came from the 2 x 2 um NMOS diode of the bias block's
+    reference, whose flicker noise every NMOS mirror copies. Fix: every unit
+    on vbn at 8 x 8 um, and a CMFB gate filter of 250 kOhm with 1.37 pF in
+    place of 1 MOhm, for 220 nV/rtHz at tt.
+
+14. Larger CMFB bypass capacitors cost common-mode margin
+    Bypass MIMs of 25 x 25 um across the sense strings lowered their noise at
+    the sense node but moved the sense zero under the common-mode crossover,
+    and pm_cm fell to 37 to 41 degrees. Sense strings of 2 MOhm gave 50.6
+    degrees at ff_cold. Fix: neither was kept, and the 8 x 8 um bypass stays.
+
+15. Sink cascodes out of saturation at the lowest output
+    At ff_hot the fold node sat at 0.231 V with a cascode Vdsat of 74 mV, so
+    the low-side stack needed 0.304 V while a reset released at a carrier
+    peak takes an output to 0.26 V. Fix: the cascode bias diode xbnc twice as
+    wide, which puts the sinks at their Vdsat at ff_hot and the stack at
+    0.244 V (the gain bench's stack_min_mv).
+
+16. Generated devices of equal parameters share one cell
+    Magic's gencell gives no new cell for a second device with the same
+    parameters, and a unit placed under an instance name already in use
+    replaces the earlier one, so half of each interdigitated group vanished
+    and LVS reported half the width. Fix: the drawing scripts keep one cell
+    per parameter set and give every unit its own instance name.
+
+17. Latch-up distance in long rows
+    30 um fingers in rows with their guard ring only at the row's ends left
+    diffusion more than 15 um from a tap (LU.2, LU.3). Fix: well tap columns
+    between the units of the source, tail and pair rows, and a substrate tap
+    strip between the two sink rows.
+
+18. MIM spacing to other metal3
+    A via3 and straps 1.0 um from a MIM plate failed capm.11, which asks
+    1.34 um. Fix: the CMFB's top-plate via moved 1.7 um below the plate and
+    its bypass capacitors placed 1.75 um from the output straps.
+
+19. Short snake resistors extract short
+    The gate filter resistors drawn as 9 to 12 serpentine segments of 270 um
+    in all extracted 1.2% short, outside the 1% of LVS. Fix: 12 segments of
+    22.76 um, which extract at 270.39 um.
+
+20. Tail probe lost on the extracted core
+    The noise bench read the tail's Vdsat from the OTA's own device and its
+    drain as xcore.xota.tail. The extraction renumbers devices and names the
+    net xota_tail, so the node became a new floating one and the operating
+    point failed. Fix: a bench-level probe device driven by copies of the
+    tail's gate and drain voltages, with the extracted net name.
+
+21. Slow start-up runs on the extracted core
+    With the extracted core the 1 ms ramp of the startup bench took 150 s a
+    corner at a 100 ns step, and 700 s under the planted start-up fault.
+    Fix: a step of up to 1 us during the slow ramp, which gives the same
+    start times in 30 s.
