@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build cosim layout plots typical signoff test sweep clean
+.PHONY: all deps build cosim layout plots typical signoff crossings test sweep clean
 
 all: build
 
@@ -39,6 +39,10 @@ typical: deps build
 # every row at every corner
 signoff: deps build
 	signoff run $(CONFIG) -j $$(nproc)
+
+# shortest bench of each block at the range crossings, outside CI
+crossings: deps build
+	signoff sim crossings/felpre.toml loop startup gain rectify -j 2
 
 test: deps
 	$(PYTHON) -m pytest -q tests

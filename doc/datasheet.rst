@@ -130,25 +130,25 @@ operating point.
      - Tail margin (mV)
      - Input DC error (mV)
    * - tt
-     - 1.175
-     - 513
-     - 0.003116
+     - 1.949
+     - 521.9
+     - 0.393
    * - ss_cold
-     - 1.523
-     - 205.7
-     - 1.922
+     - 2.446
+     - 211.2
+     - 0.959
    * - ss_hot
-     - 1.623
-     - 375.9
-     - 6.491
+     - 2.332
+     - 385.4
+     - 8.330
    * - ff_cold
-     - 0.7653
-     - 658.7
-     - 2.831
+     - 1.439
+     - 669.6
+     - 2.264
    * - ff_hot
-     - 0.9064
-     - 799.5
-     - 1.122
+     - 1.460
+     - 811.0
+     - 4.260
 
 The gain bench prints the feedback capacitance that its copy of a feedback
 network shows at that corner, which is what the gain error is judged against,
@@ -323,8 +323,8 @@ schematic, which CI does not repeat.
        minimum NMOS; inverters for the gate signals
    * - felpre_pseudores
      - two NMOS halves (W = 1.68 um, L = 16 um) in isolated p-wells, each
-       biased by a replica of ten copies of itself fed 0.5 nA, so the DC path
-       is 0.77 to 1.62 GOhm over the corners; the input half's replica and well
+       biased by a replica of ten copies of itself fed 0.25 nA at tt, so the
+       DC path is 1.44 to 2.45 GOhm over the corners; the input half's replica and well
        sit on a unity follower of the input (lvt pair W = 8 um, L = 8 um), the
        output half's on the output itself; 0.8 pF gate bootstrap on each side
    * - felpre_ctrl
@@ -353,10 +353,18 @@ offset and the halves' threshold mismatch unbalance the two limits, so the
 row is judged on ten fixed-seed mismatch samples at every corner, and the
 level stays within 29 mV of vcm in all fifty.
 
-The price is noise. The halves' thermal noise reaches the inputs at the
-carrier, and at tt the input half alone adds about 18 nV/rtHz at its output
-(a per-device .noise breakdown of the noise bench), so the output noise is
-43.8 nV/rtHz at tt against the 40 nV/rtHz stretch row.
+The price is noise. The input half's channel noise current, 4kT times its
+conductance at Vds = 0, flows into the input at the carrier, while the output
+half's flows mostly through mid to out. The replica feed is therefore held to
+0.25 nA at tt by a chain of nine devices, as low as the 20 mV input guard
+allows at ss_hot in the 4 pF range, and the output noise is 38.2 nV/rtHz at
+tt (doc/attempts/noise_dc_path_3.rst).
+
+Each isolated pwell is a 36 x 18 um junction to the deep nwell on vdd. It is
+a copy of the kit's pw2dn model without its series resistance, which at
+areas in um^2 is about 1e-12 Ohm and gave ngspice a wrong operating point.
+At 1.1 V reverse it leaks 6.6 fA at tt and 77 pA at ff_hot, and adds 0.20 pF
+at tt.
 
 8 Verification
 --------------
@@ -411,5 +419,6 @@ tests/faults/startup_sense_on_vres.patch ties the start-up sense device to
 the wrong node, and the startup row catches it.
 
 Not run yet: the drawn and extracted core, the Verilog-A model, the logic
-bench and reset test, the OpenROAD flow of felpre_ctrl, and the crossing
-runs. Each stands in signoff/pending.
+bench and reset test, and the OpenROAD flow of felpre_ctrl. Each stands in
+signoff/pending. The runs at the crossings of the ranges are in
+doc/crossings.rst.

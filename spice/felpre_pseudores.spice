@@ -5,6 +5,23 @@
 .subckt felpre_pseudores vdd vss in out vbpr
 
 * --------------------------------------------------------------------------
+*  Well junction
+* --------------------------------------------------------------------------
+
+* The kit's pw2dn diode (sky130_fd_pr__model__parasitic__diode_pw2dn), copied
+* without its series resistance. At areas in um^2 that resistance falls to
+* about 1e-12 Ohm, and ngspice's rounding of the voltage across it gave tens
+* of microamps of false current and a wrong operating point.
+.model felpre_pw2dn d  level=3  tlevc=1  area=1e12
++ cj={sw_pw_dnw_cj*1e-12}                   mj=0.33982     pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj}  mjsw=0.23357   php=0.5348
++ cta=0.0016157    ctp=0.0008    tpb=0.0025003   tphp=0.001675
++ js=1.4693e-017   jsw=7.41e-018   n=1.0791      ik={2.08e-009/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}  ibv=0.00106     trs=0
++ eg=1.17          xti=3.0       tref=30         tcv=0
++ gap1=0.000473    gap2=1110     xoi=10000       xom=10000
+
+* --------------------------------------------------------------------------
 *  Series halves
 * --------------------------------------------------------------------------
 
@@ -48,24 +65,33 @@ xrep10_in  gate_in  gate_in  copy_in  copy_in  sky130_fd_pr__nfet_01v8  w=1.68  
 + ad=0.244  as=0.487  pd=2.26  ps=4.52  nf=2
 
 * feed
-xfeed1_in  feed1_in  vbpr  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+* The input half's channel noise reaches in at the carrier and falls with
+* this current. Nine devices hold the input within 14 mV of vcm at ss_hot in
+* the 4 pF range, where the switches leak 4.5 pA.
+xfeed1_in   feed1_in   vbpr  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-* six in series for 0.5 nA at tt, Vth sigma 0.4 mV per chain
-xfeed2_in  feed2_in  vbpr  feed1_in  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+* nine in series for 0.25 nA at tt, Vth sigma 0.3 mV per chain
+xfeed2_in   feed2_in   vbpr  feed1_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-xfeed3_in  feed3_in  vbpr  feed2_in  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+xfeed3_in   feed3_in   vbpr  feed2_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-xfeed4_in  feed4_in  vbpr  feed3_in  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+xfeed4_in   feed4_in   vbpr  feed3_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-xfeed5_in  feed5_in  vbpr  feed4_in  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+xfeed5_in   feed5_in   vbpr  feed4_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-xfeed6_in  gate_in  vbpr  feed5_in  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+xfeed6_in   feed6_in   vbpr  feed5_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed7_in   feed7_in   vbpr  feed6_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed8_in   feed8_in   vbpr  feed7_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed9_in   gate_in    vbpr  feed8_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 
 * unity buffer copying in
 xtail_in    tail_in  vbpr     vdd      vdd      sky130_fd_pr__pfet_01v8      w=50  l=2
 + ad=14.5  as=14.5  pd=101  ps=101
-* about 250 nA at tt
+* about 210 nA at tt
 xpair_a_in  fold_in  in       tail_in  tail_in  sky130_fd_pr__pfet_01v8_lvt  w=8  l=8
 + ad=2.32  as=2.32  pd=17.2  ps=17.2
 * Vth sigma 1.4 mV per device, lvt for headroom at ss_cold
@@ -87,10 +113,9 @@ xload_b2_in  copy_x   fold_in  vss      vss  sky130_fd_pr__nfet_01v8  w=2  l=20
 + ad=0.58  as=0.58  pd=5.16  ps=5.16
 
 * isolated pwell to deep nwell
-* The kit's pwell-to-deep-nwell model carried no reverse current and broke
-* the operating point in ngspice, so the pwell-to-n+ diode stands in.
-xwell_in   copy_in  vdd  sky130_fd_pr__diode_pw2nd_05v5  area=400e-12  perim=80e-6
-* one pwell holds xhalf_in and its replica
+* The pwell holds xhalf_in and its ten replicas, eleven 33 x 0.84 um devices
+* at a 1.4 um pitch, with a 1.5 um tap margin, so it is 36 x 18 um.
+dwell_in   copy_in  vdd  felpre_pw2dn  area=648  pj=108
 
 * --------------------------------------------------------------------------
 *  Gate drive, out side
@@ -123,9 +148,9 @@ xrep10_out  gate_out  gate_out  out  out  sky130_fd_pr__nfet_01v8  w=1.68  l=16
 + ad=0.244  as=0.487  pd=2.26  ps=4.52  nf=2
 
 * feed
-xfeed1_out  feed1_out  vbpr  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+xfeed1_out  feed1_out  vbpr  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-* six in series for 0.5 nA at tt, Vth sigma 0.4 mV per chain
+* nine in series for 0.25 nA at tt, Vth sigma 0.3 mV per chain
 xfeed2_out  feed2_out  vbpr  feed1_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 xfeed3_out  feed3_out  vbpr  feed2_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
@@ -134,11 +159,17 @@ xfeed4_out  feed4_out  vbpr  feed3_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=2
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 xfeed5_out  feed5_out  vbpr  feed4_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-xfeed6_out  gate_out  vbpr  feed5_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+xfeed6_out  feed6_out  vbpr  feed5_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed7_out  feed7_out  vbpr  feed6_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed8_out  feed8_out  vbpr  feed7_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed9_out  gate_out   vbpr  feed8_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 
-xwell_out  out  vdd  sky130_fd_pr__diode_pw2nd_05v5  area=400e-12  perim=80e-6
-* mirror image of xwell_in
+dwell_out  out      vdd  felpre_pw2dn  area=648  pj=108
+* mirror image of dwell_in
 
 * gate bootstrap
 * gate_out must follow the carrier on out to well under a millivolt, or the
@@ -169,10 +200,16 @@ cwire_feed2_in   feed2_in   vss       1f
 cwire_feed3_in   feed3_in   vss       1f
 cwire_feed4_in   feed4_in   vss       1f
 cwire_feed5_in   feed5_in   vss       1f
+cwire_feed6_in   feed6_in   vss       1f
+cwire_feed7_in   feed7_in   vss       1f
+cwire_feed8_in   feed8_in   vss       1f
 cwire_feed1_out  feed1_out  vss       1f
 cwire_feed2_out  feed2_out  vss       1f
 cwire_feed3_out  feed3_out  vss       1f
 cwire_feed4_out  feed4_out  vss       1f
 cwire_feed5_out  feed5_out  vss       1f
+cwire_feed6_out  feed6_out  vss       1f
+cwire_feed7_out  feed7_out  vss       1f
+cwire_feed8_out  feed8_out  vss       1f
 
 .ends felpre_pseudores
