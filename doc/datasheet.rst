@@ -366,7 +366,58 @@ areas in um^2 is about 1e-12 Ohm and gave ngspice a wrong operating point.
 At 1.1 V reverse it leaks 6.6 fA at tt and 77 pA at ff_hot, and adds 0.20 pF
 at tt.
 
-8 Verification
+8 Drawn core
+------------
+
+felpre_core (the OTA, the CMFB and the core's bias diodes) is drawn in Magic
+from the kit's device generators by layout/felpre_core.tcl, which sources
+one script for each of the three cells (layout/felpre_ota.tcl,
+layout/felpre_cmfb.tcl, layout/felpre_core_bias.tcl) and the drawing
+procedures of layout/draw.tcl. ``make layout`` writes build/layout/felpre_core.gds,
+and doc/plots/felpre_core_layout.png is drawn from it by
+scripts/layout_plot.py (``make plots``).
+
+.. image:: plots/felpre_core_layout.png
+
+The core is 351.4 x 245.0 um (86100 um2). The bias diodes sit on the left,
+mirrored so that their pins face the OTA, the OTA in the middle and the CMFB
+on the right. Routes between the cells run vertically on metal3 in the two
+channels and horizontally on metal4 below and above the cells. The matching
+is drawn as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 60
+
+   * - Devices
+     - Arrangement
+   * - input pair
+     - dummy, A B B A A B B A, dummy in units of 9 and 10 fingers, the odd
+       units mirrored, in its own tail well inside an n-tap ring and a
+       p-tap guard ring
+   * - folding sinks
+     - two rows, the second turned through 180 degrees, dummies at the ends
+   * - NMOS and PMOS cascodes, PMOS sources
+     - A B B A groups with dummies at the ends
+   * - compensation MIMs
+     - 2 x 4 array of 25 x 25 um units, outp on the left and outn mirrored on
+       the right
+   * - CMFB sense strings
+     - eight 1 MOhm serpentines in the order p n n p p n n p
+   * - CMFB pair, loads and steering devices
+     - A B B A rows of half-size units
+
+signoff/felpre_core.toml checks the drawn core alone: DRC in the kit's
+KLayout deck and in Magic's full rules, LVS by netgen, a capacitance-only
+extraction, and the pm_core row, the core in unity feedback with 2 pF on each
+output and ideal bias currents. Every bench of signoff/felpre.toml then
+simulates the extracted core, with the feedback networks, the DC paths and
+the bias block from their schematics. The planted fault
+tests/faults/comp_upper_row_open.patch stops the metal4 leads of the upper
+row of compensation units short of their plates, so each output keeps half
+its compensation, and pm_core catches it (LVS also fails).
+
+9 Verification
 --------------
 
 Every row has one bench, a plain ngspice deck under bench/, run by
@@ -385,10 +436,10 @@ from vcm.
      - Figures
    * - noise
      - .noise, 2 pF range
-     - vno_nv, r_dc_gohm, tail_margin_mv
+     - vno_nv, vno_cm_nv, r_dc_gohm, tail_margin_mv
    * - gain
      - transient, 0.4 V peak out, two whole periods
-     - err_pct, cf_pf, sink_vds_min_mv
+     - err_pct, cf_pf, sink_vds_min_mv, stack_min_mv, casc_margin_mv
    * - ac
      - .ac from the sensor sources
      - flat_db, bw_khz
@@ -411,6 +462,10 @@ from vcm.
    * - rectify
      - transient sweep of the input level under a 0.3 to 1.1 V carrier
      - rect_mv
+   * - core_loop
+     - double injection at the outputs of felpre_core alone in unity
+       feedback, ideal bias currents (signoff/felpre_core.toml)
+     - pm_deg
 
 The waveform figures are computed by felpre/post.py from the tables that
 each deck writes, and felpre/measure.py holds the measurements, which have

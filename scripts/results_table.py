@@ -22,6 +22,18 @@ def spec_rows():
     return [(row["name"], row["figure"].split(".")[0]) for path in CONFIGS for row in tomllib.loads(path.read_text()).get("spec", [])]
 
 
+def core_view(bench):
+    """'extracted' where the bench's deck simulates felpre_core, whose layout is listed; else 'schematic'."""
+    decks = {entry["name"]: entry.get("deck") for path in CONFIGS for entry in tomllib.loads(path.read_text()).get("bench", [])}
+    deck = decks.get(bench)
+    if not deck:
+        return "-"
+    text = Path(deck).read_text()
+    if "closed_loop.inc" in text:
+        text += Path(deck).parent.joinpath("closed_loop.inc").read_text()
+    return "extracted core" if "felpre_core" in text else "schematic"
+
+
 def main():
     values = {}
     with (RUN / "spec" / "values.csv").open() as handle:
@@ -32,8 +44,8 @@ def main():
     if len(lines) != len(rows):
         raise SystemExit(f"results_table: {len(lines)} rows in the run's table, {len(rows)} in the configuration")
 
-    print("| Row | Limit | Typical (tt) | Worst | Where | Status | Bench |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Row | Limit | Typical (tt) | Worst | Where | Status | Bench | Core |")
+    print("|---|---|---|---|---|---|---|---|")
     for (name, bench), line in zip(rows, lines):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         limit, worst, unit, where, status = cells[1], cells[2], cells[3], cells[4], cells[7]
@@ -42,10 +54,11 @@ def main():
         typical_text = (f"{numbers[0]:.4g} to {numbers[-1]:.4g}" if len(numbers) > 2
                         else " / ".join(f"{value:.4g}" for value in numbers) or "-")
         worst_text = f"{float(worst):.4g}" if worst else "-"
-        print(f"| {name} | {limit} {unit} | {typical_text} | {worst_text} | {where or '-'} | {status} | {bench} |")
+        print(f"| {name} | {limit} {unit} | {typical_text} | {worst_text} | {where or '-'} | {status} | {bench} | {core_view(bench)} |")
 
 
-SIDE = {"noise": ["r_dc_gohm", "tail_margin_mv", "in_dc_err_mv"], "gain": ["sink_vds_min_mv", "cf_pf"],
+SIDE = {"noise": ["vno_cm_nv", "r_dc_gohm", "tail_margin_mv", "in_dc_err_mv"],
+        "gain": ["sink_vds_min_mv", "stack_min_mv", "casc_margin_mv", "cf_pf"],
         "loop": ["fc_mhz", "fc_cm_mhz", "pm_reset_deg"], "function": ["release_phase_deg"]}
 
 

@@ -66,11 +66,12 @@ xrep10_in  gate_in  gate_in  copy_in  copy_in  sky130_fd_pr__nfet_01v8  w=1.68  
 
 * feed
 * The input half's channel noise reaches in at the carrier and falls with
-* this current. Nine devices hold the input within 14 mV of vcm at ss_hot in
-* the 4 pF range, where the switches leak 4.5 pA.
+* this current. Eight devices hold the input within 19.9 mV of vcm at ss_hot
+* in the 4 pF range under mismatch, where the switches leak 4.5 pA; nine
+* passed 20 mV in one psrr sample.
 xfeed1_in   feed1_in   vbpr  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-* nine in series for 0.25 nA at tt, Vth sigma 0.3 mV per chain
+* eight in series for about 0.28 nA at tt, Vth sigma 0.3 mV per chain
 xfeed2_in   feed2_in   vbpr  feed1_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 xfeed3_in   feed3_in   vbpr  feed2_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
@@ -83,9 +84,7 @@ xfeed6_in   feed6_in   vbpr  feed5_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=2
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 xfeed7_in   feed7_in   vbpr  feed6_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-xfeed8_in   feed8_in   vbpr  feed7_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
-+ ad=0.435  as=0.435  pd=4.16  ps=4.16
-xfeed9_in   gate_in    vbpr  feed8_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+xfeed8_in   gate_in    vbpr  feed7_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 
 * unity buffer copying in
@@ -150,7 +149,7 @@ xrep10_out  gate_out  gate_out  out  out  sky130_fd_pr__nfet_01v8  w=1.68  l=16
 * feed
 xfeed1_out  feed1_out  vbpr  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-* nine in series for 0.25 nA at tt, Vth sigma 0.3 mV per chain
+* eight in series for about 0.28 nA at tt, Vth sigma 0.3 mV per chain
 xfeed2_out  feed2_out  vbpr  feed1_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 xfeed3_out  feed3_out  vbpr  feed2_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
@@ -163,9 +162,7 @@ xfeed6_out  feed6_out  vbpr  feed5_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=2
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 xfeed7_out  feed7_out  vbpr  feed6_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
-xfeed8_out  feed8_out  vbpr  feed7_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
-+ ad=0.435  as=0.435  pd=4.16  ps=4.16
-xfeed9_out  gate_out   vbpr  feed8_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
+xfeed8_out  gate_out   vbpr  feed7_out  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 
 dwell_out  out      vdd  felpre_pw2dn  area=648  pj=108
@@ -202,7 +199,6 @@ cwire_feed4_in   feed4_in   vss       1f
 cwire_feed5_in   feed5_in   vss       1f
 cwire_feed6_in   feed6_in   vss       1f
 cwire_feed7_in   feed7_in   vss       1f
-cwire_feed8_in   feed8_in   vss       1f
 cwire_feed1_out  feed1_out  vss       1f
 cwire_feed2_out  feed2_out  vss       1f
 cwire_feed3_out  feed3_out  vss       1f
@@ -210,6 +206,5 @@ cwire_feed4_out  feed4_out  vss       1f
 cwire_feed5_out  feed5_out  vss       1f
 cwire_feed6_out  feed6_out  vss       1f
 cwire_feed7_out  feed7_out  vss       1f
-cwire_feed8_out  feed8_out  vss       1f
 
 .ends felpre_pseudores

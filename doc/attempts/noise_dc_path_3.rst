@@ -186,3 +186,41 @@ Kept, with nine devices in each chain. The output noise at tt falls from
 5.6 nV/rtHz at the other corners. Every row judged here holds at every corner,
 the rectify level is lower than before at every corner, and the input stays
 within 14 mV of vcm at ss_hot in the 4 pF range, against the 20 mV guard.
+
+5 Revision after the whole run
+------------------------------
+
+The whole sign-off run with the extracted core and nine devices
+(``.ci/run`` on a clean clone) gave no value for one psrr sample: at ss_hot
+in the 4 pF range, sample 8, the input sat 21.7 mV from vcm, past the 20 mV
+guard of every operating-point bench. The follower's offset in that sample
+adds to the larger drop of the leakage across the longer chain. The psrr bench
+was then run at ss_hot under its ten samples with shorter chains::
+
+    signoff sim signoff/felpre.toml psrr --corner ss_hot --samples 10 -j 6
+    signoff sim signoff/felpre.toml noise --corner tt
+
+The table gives the worst input error of those runs and the output noise at
+tt, both with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 26
+
+   * - Devices
+     - Worst input error, ss_hot (mV)
+     - Noise at tt (nV/rtHz)
+   * - 9
+     - 21.7 (whole run)
+     - 38.2 (schematic)
+   * - 8
+     - 19.82
+     - 39.66
+   * - 7
+     - 18.99
+     - 40.89
+
+Eight devices were kept. They meet the 40 nV/rtHz stretch row at tt, and
+every psrr sample gives a value, with 0.2 mV to spare against the guard in
+sample 10. Seven devices gain only 0.8 mV of that margin and miss the stretch
+row.
