@@ -23,9 +23,10 @@ biases everything. The control logic felpre_ctrl synchronises the range
 request and opens a feedback reset window after reset and after each range
 change.
 
-All figures in this sheet come from simulations of the schematic, with
-estimated wire loads, unless a line says otherwise. None comes from an
-extracted layout yet, and there is no behavioural model yet.
+The figures of this sheet come from simulations with the drawn core
+(felpre_core, section 8) extracted with its capacitance, and the feedback
+networks, DC paths and bias block as schematics with estimated wire loads,
+unless a line says otherwise. There is no behavioural model yet.
 
 2 Ports
 -------

@@ -170,7 +170,10 @@ of signoff/felpre.toml and signoff/felpre_core.toml on the drawn core.
      - The DC path's well diodes were written in m^2 and m, so with the kit's
        scale they leaked 1 pA and added no capacitance.
      - medium
-     - See section 3.
+     - Each isolated pwell is now the junction that is drawn, pwell to deep
+       nwell (pw2dn), 36 x 18 um in um^2 and um, from a copy of the kit's
+       model without its series resistance (failure note 17). Rectify under
+       mismatch and noise were rerun at ff_hot with them in.
      - noise and rectify rows at every corner.
    * - C5
      - The start-up floor was 20% of 10 uA against 40 uA metered on ibp, and

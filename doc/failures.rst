@@ -152,3 +152,17 @@ the README.
     corner at a 100 ns step, and 700 s under the planted start-up fault.
     Fix: a step of up to 1 us during the slow ramp, which gives the same
     start times in 30 s.
+
+22. Well junction with its series resistance
+    The kit's pw2dn model, given its area in um^2, scales its series
+    resistance down to about 1e-12 Ohm. ngspice's rounding of the voltage
+    across it gave tens of microamps of false current and a wrong operating
+    point in the DC path. Fix: a local copy of the model without the series
+    resistance, in felpre_pseudores.
+
+23. Longer replica feed past the input guard
+    Nine devices in the DC path's replica feed lowered the noise, but one
+    psrr mismatch sample at ss_hot in the 4 pF range put the input 21.7 mV
+    from vcm, past the 20 mV guard of the operating-point benches, so the
+    bench gave no figure. Fix: eight devices (19.8 mV worst in ten samples
+    of both ranges), kept as the finding input_guard.

@@ -1,6 +1,6 @@
 # felpre
 
-felpre is a fully differential charge preamplifier for the two sense electrodes of a MEMS tuning-fork gyroscope, at transistor level on SKY130 at 1.8 V. Each electrode couples its charge through the 1 pF sense capacitance into a virtual-ground input, and a feedback capacitor of 2 pF, or 4 pF for half gain, turns it into a differential voltage at the 27 kHz carrier. The PMOS input pair is sized by its gate capacitance against the sensor and its parasitics, for the lowest output noise per unit of signal. Its control logic, felpre_ctrl, sits beside it in the rate loop's clock domain and sequences the feedback reset and the range.
+felpre is a fully differential charge preamplifier for the two sense electrodes of a MEMS tuning-fork gyroscope, at transistor level on SKY130 at 1.8 V. Each electrode couples its charge through the 1 pF sense capacitance into a virtual-ground input, and a feedback capacitor of 2 pF, or 4 pF for half gain, turns it into a differential voltage at the 27 kHz carrier. The PMOS input pair is sized by its gate capacitance against the sensor and its parasitics, for the lowest output noise per unit of signal. Its control logic, felpre_ctrl, sits beside it in the rate loop's clock domain and sequences the feedback reset and the range. The core (OTA, CMFB and their bias diodes) is drawn in Magic and every row is judged on its extraction.
 
 ## Block diagram
 
@@ -57,7 +57,7 @@ Every row below comes from `signoff run signoff/felpre.toml`, the run that `.ci/
 
 ## Use
 
-The tools of the machine image are needed: ngspice 45 with its ivlng support, Icarus Verilog, and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Python packages are in requirements.txt.
+The tools of the machine image are needed: ngspice 45 with its ivlng support, Icarus Verilog, Magic with the SKY130 kit in $PDK_ROOT, and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Python packages are in requirements.txt.
 
 The whole circuit at typical, from power-up with its logic, prints its figures:
 
@@ -67,7 +67,13 @@ The tests of the project's own measurements:
 
     make test
 
-`make signoff` runs every row at every corner, as CI does with `.ci/run`. On a clean clone on 8 cores `.ci/run` took 246 s of wall time and 23 CPU-minutes, the planted fault included, against the 55 CPU-minutes allowed for a whole run. `make sweep` repeats the input-pair sweep of the datasheet.
+`make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst) and `make sweep` repeats the input-pair sweep of the datasheet.
+
+## Drawn core
+
+felpre_core is 351.4 x 245.0 um (86100 um2, `signoff run signoff/felpre_core.toml`). Its DRC (KLayout deck and Magic's full rules) and LVS are clean, and its own row, pm_core, the core alone in unity feedback with 2 pF per output, reads 61.2 degrees at worst (ff_cold) against at least 55. The planted layout fault, half of the compensation MIMs left unconnected, drops it to 54.3 degrees. The datasheet's section 8 gives the matching.
+
+![felpre_core layout](doc/plots/felpre_core_layout.png)
 
 ## Documents
 
@@ -76,4 +82,6 @@ The tests of the project's own measurements:
 | doc/datasheet.rst | ports, operation, characteristics, input pair sizing |
 | doc/design_review.rst | faults found in the plan and the runs that cover them |
 | doc/failures.rst | design failures met and their fixes |
+| doc/crossings.rst | block benches at the crossings of the supply, temperature and process ranges |
+| doc/attempts/ | recorded attempts at the DC path's noise |
 | signoff/pending | rows and parts not met or not built yet, with their reasons |
