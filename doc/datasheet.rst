@@ -324,7 +324,7 @@ schematic, which CI does not repeat.
        minimum NMOS; inverters for the gate signals
    * - felpre_pseudores
      - two NMOS halves (W = 1.68 um, L = 16 um) in isolated p-wells, each
-       biased by a replica of ten copies of itself fed 0.25 nA at tt, so the
+       biased by a replica of ten copies of itself fed about 0.28 nA at tt, so the
        DC path is 1.44 to 2.45 GOhm over the corners; the input half's replica and well
        sit on a unity follower of the input (lvt pair W = 8 um, L = 8 um), the
        output half's on the output itself; 0.8 pF gate bootstrap on each side
@@ -357,9 +357,10 @@ level stays within 29 mV of vcm in all fifty.
 The price is noise. The input half's channel noise current, 4kT times its
 conductance at Vds = 0, flows into the input at the carrier, while the output
 half's flows mostly through mid to out. The replica feed is therefore held to
-0.25 nA at tt by a chain of nine devices, as low as the 20 mV input guard
-allows at ss_hot in the 4 pF range, and the output noise is 38.2 nV/rtHz at
-tt (doc/attempts/noise_dc_path_3.rst).
+about 0.28 nA at tt by a chain of eight devices, which leaves 0.2 mV of the
+20 mV input guard in the worst psrr sample at ss_hot in the 4 pF range. The
+output noise is 39.7 nV/rtHz at tt with the extracted core
+(doc/attempts/noise_dc_path_3.rst).
 
 Each isolated pwell is a 36 x 18 um junction to the deep nwell on vdd. It is
 a copy of the kit's pw2dn model without its series resistance, which at
