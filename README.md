@@ -25,35 +25,35 @@ The inp feedback network closes on outn and the inn network on outp, so v(outp, 
 
 ## Results
 
-Every row below comes from `signoff run signoff/felpre.toml`, the run that `.ci/run` makes, at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). All figures are from the schematic with estimated wire loads, since the core is not drawn yet, and none is from a model. The verdict of that run is SIGNOFF OPEN: every binding row built is met, and the rows not measured stand in signoff/pending with the parts not built yet. The stretch row for noise (40 nV/rtHz at tt) is missed at 43.8 nV/rtHz; a stretch row gates nothing, and the miss is on the pending list. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the deck under bench/ that made each figure, and the rectify row is the design's own.
+Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/run` on a clean clone (1638 s of wall time and 156 CPU-minutes on 8 cores, both planted faults caught, 61 tests passed), at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). The Core column says whether the bench simulates the drawn core's extraction (felpre_core with its capacitance) or only schematics. The feedback networks, DC paths and bias block are schematics with estimated wire loads in every bench, which is why signoff's status reads "on the schematic". No figure is from a model. The verdict of that run is SIGNOFF OPEN: every binding row built is met, and the rows not measured stand in signoff/pending with the parts not built yet. The supply rejection stretch row (60 dB) is missed at 56.4 dB in one mismatch sample, and a stretch row gates nothing. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the deck under bench/ that made each figure, and the rectify row is the design's own.
 
-| Row | Limit | Typical (tt) | Worst | Where | Status | Bench |
-|---|---|---|---|---|---|---|
-| noise | at most 70 nV/rtHz | 43.79 | 57.45 | ff_hot | met on the schematic | noise |
-| noise_stretch | at most 40 nV/rtHz | 43.79 | 43.79 | tt | missed on the schematic (stretch) | noise |
-| gain_2p | at most 2 % | 0.2438 | 0.338 | ff_hot range4p=0 | met on the schematic | gain |
-| gain_4p | at most 2 % | 0.1651 | 0.2202 | ff_hot range4p=1 | met on the schematic | gain |
-| flat_2p | at most 1 dB | 0.003739 | 0.006809 | ff_hot range4p=0 | met on the schematic | ac |
-| flat_4p | at most 1 dB | 0.001831 | 0.003333 | ff_hot range4p=1 | met on the schematic | ac |
-| bandwidth | at least 300 kHz | 2.601e+04 | 2.206e+04 | ss_hot range4p=0 | met on the schematic | ac |
-| psrr | at least 50 dB | 68.35 to 119.3 | 60.51 | ss_cold range4p=1 sample 5 | met on the schematic | psrr |
-| psrr_stretch | at least 60 dB | 68.35 to 119.3 | 60.51 | ss_cold range4p=1 sample 5 | met on the schematic (stretch) | psrr |
-| pm_2p | at least 55 deg | 82.08 | 81.22 | ss_cold range4p=0 | met on the schematic | loop |
-| pm_4p | at least 55 deg | 76.41 | 73 | ff_cold range4p=1 | met on the schematic | loop |
-| pm_cm | at least 55 deg | 63.12 / 64.19 | 60.59 | ff_cold range4p=0 | met on the schematic | loop |
-| idd | at most 1.2 mA | 0.7776 | 0.7776 | tt | met on the schematic | idd |
-| startup | at most 20 us | 0 / 0.2015 | 0.3132 | ss_cold ramp_us=1 | met on the schematic | startup |
-| function_tt | at most 2 % | 0.235 | 0.235 | tt | met on the schematic | function |
-| function | at most 2 % | 0.235 | 0.6916 | ff_hot | met on the schematic | function |
-| vocm | at most 20 mV | 0.01754 | 2.849 | ff_cold | met on the schematic | function |
-| model_noise | at most 1 dB | - | - | - | not measured | model |
-| model_gain | at most 1 dB | - | - | - | not measured | model |
-| logic_bench | at most 0 errors | - | - | - | not measured | logic |
-| logic_reset | at most 0 outputs | - | - | - | not measured | logic |
-| flow_violations | at most 0 violations | - | - | - | not measured | flow |
-| flow_setup | at least 0 ns | - | - | - | not measured | flow |
-| flow_hold | at least 0 ns | - | - | - | not measured | flow |
-| rectify | at most 50 mV | 0.4724 to 21.4 | 28.9 | ff_cold sample 4 | met on the schematic | rectify |
+| Row | Limit | Typical (tt) | Worst | Where | Status | Bench | Core |
+|---|---|---|---|---|---|---|---|
+| noise | at most 70 nV/rtHz | 39.66 | 52.42 | ff_hot | met on the schematic | noise | extracted core |
+| noise_stretch | at most 40 nV/rtHz | 39.66 | 39.66 | tt | met on the schematic (stretch) | noise | extracted core |
+| gain_2p | at most 2 % | 0.4159 | 0.6232 | ff_hot range4p=0 | met on the schematic | gain | extracted core |
+| gain_4p | at most 2 % | 0.2823 | 0.4109 | ff_hot range4p=1 | met on the schematic | gain | extracted core |
+| flat_2p | at most 1 dB | 0.002151 | 0.004217 | ff_hot range4p=0 | met on the schematic | ac | extracted core |
+| flat_4p | at most 1 dB | 0.001039 | 0.00205 | ff_hot range4p=1 | met on the schematic | ac | extracted core |
+| bandwidth | at least 300 kHz | 2.228e+04 | 1.892e+04 | ss_hot range4p=0 | met on the schematic | ac | extracted core |
+| psrr | at least 50 dB | 60.06 to 66.63 | 56.4 | ss_cold range4p=1 sample 10 | met on the schematic | psrr | extracted core |
+| psrr_stretch | at least 60 dB | 60.06 to 66.63 | 56.4 | ss_cold range4p=1 sample 10 | missed on the schematic (stretch) | psrr | extracted core |
+| pm_2p | at least 55 deg | 79.2 | 78.21 | ss_cold range4p=0 | met on the schematic | loop | extracted core |
+| pm_4p | at least 55 deg | 72.04 | 68.6 | ff_cold range4p=1 | met on the schematic | loop | extracted core |
+| pm_cm | at least 55 deg | 65.46 / 66.4 | 61.63 | ff_cold range4p=0 | met on the schematic | loop | extracted core |
+| idd | at most 1.2 mA | 0.7424 | 0.7424 | tt | met on the schematic | idd | extracted core |
+| startup | at most 20 us | 0 / 0.6065 | 0.7789 | ss_cold ramp_us=1 | met on the schematic | startup | extracted core |
+| function_tt | at most 2 % | 0.3863 | 0.3863 | tt | met on the schematic | function | extracted core |
+| function | at most 2 % | 0.3863 | 0.8238 | ff_hot | met on the schematic | function | extracted core |
+| vocm | at most 20 mV | 0.3389 | 2.773 | ss_hot | met on the schematic | function | extracted core |
+| model_noise | at most 1 dB | - | - | - | not measured | model | - |
+| model_gain | at most 1 dB | - | - | - | not measured | model | - |
+| logic_bench | at most 0 errors | - | - | - | not measured | logic | - |
+| logic_reset | at most 0 outputs | - | - | - | not measured | logic | - |
+| flow_violations | at most 0 violations | - | - | - | not measured | flow | - |
+| flow_setup | at least 0 ns | - | - | - | not measured | flow | - |
+| flow_hold | at least 0 ns | - | - | - | not measured | flow | - |
+| rectify | at most 50 mV | 1.402 to 18.06 | 25.15 | ff_cold sample 5 | met on the schematic | rectify | schematic |
 
 ## Use
 
