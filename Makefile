@@ -2,11 +2,13 @@
 #  Makefile      felpre build, runs and tests
 # =============================================================================
 CONFIG ?= signoff/felpre.toml
+REPORT ?= build/signoff/felpre/report.json
+CORE_REPORT ?= build/signoff/felpre_core/report.json
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build cosim layout plots typical signoff crossings test sweep clean
+.PHONY: all deps build cosim layout plots typical signoff crossings test sweep datasheet-plots datasheet-table clean
 
 all: build
 
@@ -50,6 +52,19 @@ test: deps
 # input pair width against output noise per unit of signal
 sweep: deps
 	$(PYTHON) scripts/input_sweep.py
+
+# typical curves of the datasheet, extracted core at tt
+datasheet-plots: deps build
+	signoff sim plots/felpre.toml spectrum response loop startup --corner tt -j 2
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/felpre_plots.sim.spectrum+response+loop+startup
+
+# datasheet tables from the sign-off reports, after make signoff and the core's run
+# The specification's idd row holds at tt alone, so the supply current at every
+# corner comes from a run of its own.
+datasheet-table: deps build
+	signoff sim plots/felpre.toml idd -j 2
+	$(PYTHON) scripts/results_table.py --rst $(REPORT) $(CORE_REPORT) \
+	    --sim build/signoff/felpre_plots.sim.idd --write doc/datasheet.rst
 
 clean:
 	rm -rf build spec

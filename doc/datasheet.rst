@@ -11,9 +11,10 @@ felpre charge preamplifier
 felpre is a fully differential charge preamplifier for the two sense
 electrodes of a MEMS tuning-fork gyroscope, on SKY130 at 1.8 V. Each
 electrode's charge arrives through the 1 pF sense capacitance Cs at a
-virtual-ground input, and the feedback capacitance Cf turns it into a
-differential voltage at the 27 kHz carrier. The gain Cs/Cf is 0.5 in the
-2 pF range and 0.25 in the 4 pF range. There is no trim.
+virtual-ground input with 0.5 pF of parasitic capacitance, and the feedback
+capacitance Cf turns it into a differential voltage at the 27 kHz carrier
+across 2 pF loads. The gain Cs/Cf is 0.5 in the 2 pF range and 0.25 in the
+4 pF range. There is no trim.
 
 The amplifier is a folded-cascode OTA with an lvt PMOS input pair, wells on
 their common source, and a continuous-time CMFB that holds the outputs at the
@@ -23,21 +24,88 @@ biases everything. The control logic felpre_ctrl synchronises the range
 request and opens a feedback reset window after reset and after each range
 change.
 
-The figures of this sheet come from simulations with the drawn core
-(felpre_core, section 8) extracted with its capacitance, and the feedback
-networks, DC paths and bias block as schematics with estimated wire loads,
-unless a line says otherwise. There is no behavioural model yet.
+The core (felpre_core: the OTA, the CMFB and their bias diodes) is drawn in
+Magic, and every figure of this sheet comes from simulations of its
+extraction, with the feedback networks, the DC paths and the bias block as
+schematics with estimated wire loads, unless a line says otherwise. None
+comes from the behavioural model, which section 9 describes.
 
-2 Ports
--------
+2 Block diagram
+---------------
 
-The analog top level felpre has the ports below.
+The inp feedback network closes on outn and the inn network on outp, so
+v(outp, outn) = (Cs/Cf) v(sp, sn) at the carrier.
+
+::
+
+                      sel_4p, rst_fb  (felpre_ctrl, through kit buffers)
+                            |
+        Cs 1 pF             v
+ sp ----||----+------ felpre_feedback (Cf1 2 pF, Cf2 2 pF switched, reset) ----+
+              |------ felpre_pseudores (DC path, bias-controlled) -------------+
+              |                                                                |
+              +-- inp -->+-------------------------------+                     |
+                         |  felpre_core                  |-- outp -------------|--> outp (2 pF)
+              +-- inn -->|  felpre_ota  (folded cascode) |-- outn -------------+--> outn (2 pF)
+              |          |  felpre_cmfb (senses outputs) |
+ sn ----||----+          +-------------------------------+
+   (mirror image)               ^ vcm 0.7 V      ^ ibp ibpc ibn ibnc
+                                                 |
+                                            felpre_bias (constant-gm, start-up)
+
+The circuit is divided into the blocks below, one SPICE file each. The
+currents are the blocks' operating points at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 70
+
+   * - Block
+     - Contents
+   * - felpre
+     - top level: core, bias, two feedback networks, two DC paths
+   * - felpre_core
+     - OTA and CMFB, with the core's bias diodes, drawn (section 8). Its
+       CMFB sense inputs senp and senn are pins of their own, joined to outp
+       and outn at the top level, so the loop bench can break both loops at
+       the outputs.
+   * - felpre_ota
+     - lvt pair W = 950 um, L = 0.5 um, 396 uA tail; NMOS sinks 260 uA each,
+       L = 4 um; NMOS and lvt PMOS cascodes; lvt PMOS sources 100 uA each;
+       5 pF MIM compensation per output
+   * - felpre_cmfb
+     - 4 MOhm of high_po poly per side with bypass MIM, lvt PMOS error pair at
+       60 uA, diode loads with cross-coupled devices at 0.75 of their size
+       for DC gain, steering devices of 2.5 times the diode that take about
+       42 uA per side of the sink current
+   * - felpre_bias
+     - beta multiplier (K = 4, 5 uA per branch, 19.1 kOhm high_po), start-up
+       inverter and kick device, 40 uA outputs on ibp and ibn, 10 uA on ibpc
+       and ibnc, and a leg of about 230 nA that biases the DC paths' feeds
+       and follower tails (vbpr)
+   * - felpre_feedback
+     - Cf1 and Cf2, 2 pF MIM each; series, shunt and reset switches, all
+       minimum NMOS; inverters for the gate signals
+   * - felpre_pseudores
+     - two NMOS halves (W = 1.68 um, L = 16 um) in isolated p-wells, each
+       biased by a replica of ten copies of itself, fed about 0.28 nA at tt
+       through a chain of eight PMOS devices; the input half's replica and
+       well sit on a unity follower of the input (lvt pair W = 8 um,
+       L = 8 um), the output half's on the output itself; 0.8 pF gate
+       bootstrap on each side (section 7)
+   * - felpre_ctrl
+     - synchronisers, 256-cycle window counter, ready delay (rtl/felpre_ctrl.sv)
+
+3 Pins
+------
+
+The analog top level felpre has the pins below.
 
 .. list-table::
    :header-rows: 1
    :widths: 14 12 60
 
-   * - Port
+   * - Pin
      - Direction
      - Description
    * - vdd, vss
@@ -45,7 +113,7 @@ The analog top level felpre has the ports below.
      - 1.62 to 1.98 V, -40 to 105 C
    * - inp, inn
      - input
-     - sense electrodes, virtual ground at the output common mode
+     - sense electrodes through Cs, virtual ground at the output common mode
    * - outp, outn
      - output
      - differential output, common mode at vcm, up to 2 pF load each
@@ -59,16 +127,13 @@ The analog top level felpre has the ports below.
      - input
      - 1 shorts each input to its output
 
-v(outp, outn) = (Cs/Cf) v(sp, sn) at the carrier, because the inp feedback
-network closes on outn.
-
-The control logic felpre_ctrl (rtl/felpre_ctrl.sv) has the ports below.
+The control logic felpre_ctrl has the pins below.
 
 .. list-table::
    :header-rows: 1
    :widths: 14 12 60
 
-   * - Port
+   * - Pin
      - Direction
      - Description
    * - clk
@@ -92,132 +157,491 @@ The control logic felpre_ctrl (rtl/felpre_ctrl.sv) has the ports below.
      - output
      - high from 32 cycles after rst_fb falls until the next window
 
-3 Operation
------------
+4 Electrical characteristics
+----------------------------
 
-After the supply ramps, the reference starts by itself within a microsecond
-at every corner. The chip then releases rst_n, and felpre_ctrl holds rst_fb
-for 256 clock cycles, during which the reset switches set each input to its
-output and the OTA runs in unity feedback. The pseudo-resistors alone would
-take milliseconds hot and far longer cold to settle the inputs.
+4.1 Conditions
+~~~~~~~~~~~~~~
 
-A range request passes the synchroniser and opens a new window. sel_4p
-changes 128 cycles into it, while Cf2 is shorted through the reset switch,
-so Cf2 joins or leaves with no charge. ready rises 32 cycles after rst_fb
-falls.
-
-A reset released while the carrier is present leaves an output offset equal
-to the output at that moment, up to the carrier amplitude. Each output
-therefore swings 0.3 to 1.1 V at 0.4 V peak differential output, and the
-function bench releases both resets at a carrier peak.
-
-4 Design figures
-----------------
-
-The rows of the specification are in the README's results table. The
-figures below are printed by the same benches beside their rows, in the CI
-run of ``signoff run signoff/felpre.toml`` (schematic, every corner).
-
-The DC path's small-signal resistance and the tail's headroom come from the
-noise bench. The tail margin is Vsd minus Vdsat of the tail device at the
-operating point.
+Every row is judged by ``signoff`` at the corners of the specification,
+which are given in the table below. Typical values are at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 18 20
+   :widths: 12 10 10 10 18
 
    * - Corner
-     - DC path (GOhm)
-     - Tail margin (mV)
-     - Input DC error (mV)
+     - Process
+     - vdd (V)
+     - temp (C)
+     - Resistors and capacitors
    * - tt
-     - 1.949
-     - 521.9
-     - 0.393
+     - tt
+     - 1.8
+     - 27
+     - typical
    * - ss_cold
-     - 2.446
-     - 211.2
-     - 0.959
+     - ss
+     - 1.62
+     - -40
+     - high
    * - ss_hot
-     - 2.332
-     - 385.4
-     - 8.330
+     - ss
+     - 1.62
+     - 105
+     - high
    * - ff_cold
-     - 1.439
-     - 669.6
-     - 2.264
+     - ff
+     - 1.98
+     - -40
+     - low
    * - ff_hot
-     - 1.460
-     - 811.0
-     - 4.260
+     - ff
+     - 1.98
+     - 105
+     - low
 
-The gain bench prints the feedback capacitance that its copy of a feedback
-network shows at that corner, which is what the gain error is judged against,
-and the least sink Vds over the carrier period at 0.4 V peak output.
+4.2 Characteristics
+~~~~~~~~~~~~~~~~~~~
+
+The table is written by ``make datasheet-table`` (scripts/results_table.py)
+from the reports of the whole sign-off run that ``.ci/run`` makes on a clean
+clone, for felpre and for felpre_core, and from a run of the idd bench at
+every corner, since the specification states the supply current at tt
+alone. The Netlist column gives whether the row's bench simulated the
+extracted core. The rectify row is judged on felpre_pseudores alone, so it
+is a schematic figure. A row with mismatch samples gives the sample beside
+its ends (s10 is sample 10).
+
+.. characteristics begin (scripts/results_table.py)
+
+The figures below are the least, typical and greatest of each row over the
+corners and samples that it ran at, with the corner (and sample) of each
+end. Typical is the value at tt, or the median of the tt samples. The runs
+are:
+
+- felpre: ``signoff run signoff/felpre.toml``, verdict OPEN
+- felpre_core: ``signoff run signoff/felpre_core.toml``, verdict PASS
+- felpre_plots.sim.idd: ``signoff sim plots/felpre.toml idd``
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 20 20 20
+   :widths: 10 30 12 8 12 12 7 9 9
+
+   * - Row
+     - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Netlist
+     - Run
+   * - noise
+     - Differential output noise at 27 kHz, 2 pF range
+     - 31.58 (ss_cold)
+     - 39.66
+     - 52.42 (ff_hot)
+     - at most 70
+     - nV/rtHz
+     - extracted core
+     - felpre
+   * - noise_stretch
+     - Differential output noise at 27 kHz, 2 pF range, typical, tt only
+     - 39.66 (tt)
+     - 39.66
+     - 39.66 (tt)
+     - at most 40, stretch
+     - nV/rtHz
+     - extracted core
+     - felpre
+   * - gain_2p
+     - Gain error at 27 kHz against Cs/Cf, 0.4 V peak differential output, 2 pF range
+     - 0.3112 (ss_cold)
+     - 0.4159
+     - 0.6232 (ff_hot)
+     - at most 2
+     - %
+     - extracted core
+     - felpre
+   * - gain_4p
+     - Gain error at 27 kHz against Cs/Cf, 0.4 V peak differential output, 4 pF range
+     - 0.2228 (ss_cold)
+     - 0.2823
+     - 0.4109 (ff_hot)
+     - at most 2
+     - %
+     - extracted core
+     - felpre
+   * - flat_2p
+     - Gain at 22 kHz against gain at 27 kHz, 2 pF range, with pseudo-resistor leakage
+     - 0.0005081 (ss_cold)
+     - 0.002151
+     - 0.004217 (ff_hot)
+     - at most 1
+     - dB
+     - extracted core
+     - felpre
+   * - flat_4p
+     - Gain at 22 kHz against gain at 27 kHz, 4 pF range, with pseudo-resistor leakage
+     - 0.0004154 (ss_hot)
+     - 0.001039
+     - 0.00205 (ff_hot)
+     - at most 1
+     - dB
+     - extracted core
+     - felpre
+   * - bandwidth
+     - Closed-loop -3 dB bandwidth, 2 pF range
+     - 18918 (ss_hot)
+     - 22282
+     - 27258 (ff_cold)
+     - at least 300
+     - kHz
+     - extracted core
+     - felpre
+   * - psrr
+     - Supply rejection at 27 kHz under fixed-seed mismatch, 2 pF range, 10 samples at each corner
+     - 57.99 (ss_cold s10)
+     - 63.46
+     - 65.61 (ss_hot s7)
+     - at least 50
+     - dB
+     - extracted core
+     - felpre
+   * - psrr
+     - Supply rejection at 27 kHz under fixed-seed mismatch, 4 pF range, 10 samples at each corner
+     - 56.4 (ss_cold s10)
+     - 63.46
+     - 68.83 (ss_cold s3)
+     - at least 50
+     - dB
+     - extracted core
+     - felpre
+   * - psrr_stretch
+     - Supply rejection at 27 kHz under fixed-seed mismatch, 2 pF range, 10 samples at each corner
+     - 57.99 (ss_cold s10)
+     - 63.46
+     - 65.61 (ss_hot s7)
+     - at least 60, stretch, missed
+     - dB
+     - extracted core
+     - felpre
+   * - psrr_stretch
+     - Supply rejection at 27 kHz under fixed-seed mismatch, 4 pF range, 10 samples at each corner
+     - 56.4 (ss_cold s10)
+     - 63.46
+     - 68.83 (ss_cold s3)
+     - at least 60, stretch, missed
+     - dB
+     - extracted core
+     - felpre
+   * - pm_2p
+     - Differential loop phase margin, 2 pF range
+     - 78.21 (ss_cold)
+     - 79.2
+     - 80.57 (ff_hot)
+     - at least 55
+     - deg
+     - extracted core
+     - felpre
+   * - pm_4p
+     - Differential loop phase margin, 4 pF range
+     - 68.6 (ff_cold)
+     - 72.04
+     - 75.7 (ss_hot)
+     - at least 55
+     - deg
+     - extracted core
+     - felpre
+   * - pm_cm
+     - Common-mode feedback loop phase margin, 2 pF range
+     - 61.63 (ff_cold)
+     - 65.46
+     - 67.94 (ss_hot)
+     - at least 55
+     - deg
+     - extracted core
+     - felpre
+   * - pm_cm
+     - Common-mode feedback loop phase margin, 4 pF range
+     - 62.56 (ff_cold)
+     - 66.4
+     - 68.68 (ss_hot)
+     - at least 55
+     - deg
+     - extracted core
+     - felpre
+   * - idd
+     - Supply current from a transient, typical, tt only
+     - 0.7424 (tt)
+     - 0.7424
+     - 0.7424 (tt)
+     - at most 1.2
+     - mA
+     - extracted core
+     - felpre
+   * - startup
+     - Self-biased reference start-up after the supply ramp, 1 us ramp
+     - 0.253 (ff_hot)
+     - 0.6065
+     - 0.7789 (ss_cold)
+     - at most 20
+     - us
+     - extracted core
+     - felpre
+   * - startup
+     - Self-biased reference start-up after the supply ramp, 1 ms ramp
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     - at most 20
+     - us
+     - extracted core
+     - felpre
+   * - function_tt
+     - Whole circuit with its logic from power-up: carrier amplitude error in both ranges, typical, tt only
+     - 0.3863 (tt)
+     - 0.3863
+     - 0.3863 (tt)
+     - at most 2
+     - %
+     - extracted core
+     - felpre
+   * - function
+     - Whole circuit with its logic from power-up: carrier amplitude error in both ranges
+     - 0.2554 (ss_cold)
+     - 0.3863
+     - 0.8238 (ff_hot)
+     - at most 2
+     - %
+     - extracted core
+     - felpre
+   * - vocm
+     - Output common mode held at the 0.7 V reference, whole circuit, both ranges
+     - 0.3389 (tt)
+     - 0.3389
+     - 2.774 (ss_hot)
+     - at most 20
+     - mV
+     - extracted core
+     - felpre
+   * - rectify
+     - Input level at zero mean pseudo-resistor current, 0.3 to 1.1 V output swing, against vcm, under mismatch, 10 samples at each corner
+     - 0.6865 (ss_hot s7)
+     - 10.62
+     - 25.15 (ff_cold s5)
+     - at most 50
+     - mV
+     - schematic
+     - felpre
+   * - pm_core
+     - Differential loop phase margin of the extracted core alone in unity feedback (its reset mode), 2 pF on each output
+     - 61.19 (ff_cold)
+     - 63.07
+     - 63.71 (ss_hot)
+     - at least 55
+     - deg
+     - extracted core
+     - felpre_core
+   * - idd_corners
+     - Supply current from a transient, every corner
+     - 0.4769 (ss_cold)
+     - 0.7424
+     - 1.169 (ff_hot)
+     - at most 1.2
+     - mA
+     - extracted core
+     - felpre_plots.sim.idd
+   * - vno_cm_nv
+     - Output common-mode noise at 27 kHz, 2 pF range, printed by the noise bench
+     - 181.6 (ff_cold)
+     - 220.3
+     - 262.7 (ss_hot)
+     - -
+     - nV/rtHz
+     - extracted core
+     - felpre
+
+The rows below gave no value in these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60
+
+   * - Row
+     - Reason
+   * - model_noise
+     - the Verilog-A model and its Python script are not written yet, so there is no model bench
+   * - model_gain
+     - the Verilog-A model and its Python script are not written yet, so there is no model bench
+   * - logic_bench
+     - the self-checking bench of felpre_ctrl around the model is not written yet
+   * - logic_reset
+     - the Icarus reset test of felpre_ctrl is not written yet
+   * - flow_violations
+     - the OpenROAD flow script for felpre_ctrl is not written yet
+   * - flow_setup
+     - the OpenROAD flow script for felpre_ctrl is not written yet
+   * - flow_hold
+     - the OpenROAD flow script for felpre_ctrl is not written yet
+
+.. characteristics end
+
+4.3 Supply and headroom
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply current rises toward ff_hot, where the constant-gm bias raises
+every current. In run felpre_plots.sim.idd it is 1.17 mA at ff_hot, within
+3% of the 1.2 mA that the specification states at tt alone.
+
+.. supply figures begin (scripts/results_table.py)
+
+The idd bench prints the supply current over one carrier period at full
+output, the noise bench the tail's margin over its Vdsat, and the gain bench
+the least sink Vds over the carrier period in the 2 pF range. The 4 pF range
+gives the same Vds, since the output swing is the same. The figures come
+from run felpre_plots.sim.idd and run felpre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10
+
+   * - Corner
+     - Supply current (mA)
+     - Tail margin (mV)
+     - Least sink Vds (mV)
+   * - tt
+     - 0.7424
+     - 521.9
+     - 132
+   * - ss_cold
+     - 0.4769
+     - 210.9
+     - 107.4
+   * - ss_hot
+     - 0.711
+     - 384.6
+     - 156.1
+   * - ff_cold
+     - 0.7897
+     - 669.9
+     - 113
+   * - ff_hot
+     - 1.169
+     - 811
+     - 167.9
+
+.. supply figures end
+
+4.4 Feedback and loop
+~~~~~~~~~~~~~~~~~~~~~
+
+.. loop figures begin (scripts/results_table.py)
+
+The gain bench prints the feedback capacitance that it measures, against
+which the gain error is judged, and the loop bench the crossovers and the
+differential margin in reset, where the feedback factor is 1. The figures
+come from run felpre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 10
 
    * - Corner
      - Cf, 2 pF range (pF)
      - Cf, 4 pF range (pF)
-     - Least sink Vds (mV)
+     - Crossover, 2 pF (MHz)
+     - Crossover, 4 pF (MHz)
+     - CM crossover (MHz)
+     - Reset margin, 2 pF (deg)
+     - Reset margin, 4 pF (deg)
    * - tt
      - 2
      - 3.999
-     - 180.6
+     - 16.93
+     - 17.8
+     - 2.465
+     - 71
+     - 65.97
    * - ss_cold
      - 2.243
      - 4.485
-     - 147.5
+     - 13.9
+     - 13.97
+     - 2.12
+     - 75.58
+     - 73.04
    * - ss_hot
      - 2.243
      - 4.485
-     - 212.1
+     - 14.03
+     - 14.15
+     - 2.076
+     - 75.85
+     - 73.05
    * - ff_cold
      - 1.769
      - 3.538
-     - 155.2
+     - 21.14
+     - 24.13
+     - 3.044
+     - 63.5
+     - 60.3
    * - ff_hot
      - 1.769
      - 3.538
-     - 227.8
+     - 19.93
+     - 21.66
+     - 2.709
+     - 69.17
+     - 64.05
 
-The loop bench prints the crossover frequencies and the differential margin
-in reset, where the feedback factor is 1.
+.. loop figures end
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 24 18 26
+5 Typical curves
+----------------
 
-   * - Corner
-     - Crossover 2 pF / 4 pF (MHz)
-     - CM crossover (MHz)
-     - Reset margin 2 pF / 4 pF (deg)
-   * - tt
-     - 21.64 / 22.36
-     - 3.47
-     - 75.91 / 71.49
-   * - ss_cold
-     - 17.54 / 17.61
-     - 2.937
-     - 79.2 / 77.24
-   * - ss_hot
-     - 17.86 / 17.96
-     - 2.976
-     - 79.53 / 77.4
-   * - ff_cold
-     - 27.41 / 30.2
-     - 4.196
-     - 69.86 / 65.84
-   * - ff_hot
-     - 25.74 / 27.23
-     - 3.855
-     - 74.5 / 69.55
+Every curve below is from the extracted core at tt, run by
+``make datasheet-plots``, which is
+``signoff sim plots/felpre.toml spectrum response loop startup --corner tt -j 2``
+followed by scripts/datasheet_plots.py. The configuration plots/felpre.toml
+sits outside signoff/, so CI never runs it. Its spectrum and response decks
+sweep wider than the noise and ac benches and print the same figures at
+27 kHz, and its loop and startup benches are those of the sign-off.
 
-5 Input pair sizing
--------------------
+.. figure:: plots/noise_spectrum.png
+
+   Differential and common-mode output noise, 2 pF range, tt, extracted
+   core (``signoff sim plots/felpre.toml spectrum --corner tt``). Below a
+   few kilohertz the differential density rises toward the DC path's corner
+   near 50 Hz. The common-mode density peaks near 700 kHz.
+
+.. figure:: plots/closed_loop_gain.png
+
+   Closed-loop gain v(outp, outn) / v(sp, sn) in both ranges, tt, extracted
+   core (``signoff sim plots/felpre.toml response --corner tt``). The
+   high-pass corner is 50 Hz in the 2 pF range and 25 Hz in the 4 pF range.
+   The 4 pF range rises 4.2 dB above its carrier gain near 12.6 MHz before
+   it falls.
+
+.. figure:: plots/loop_gain.png
+
+   Differential and common-mode loop gain T from the double injection at
+   the core outputs, both ranges, tt, extracted core
+   (``signoff sim plots/felpre.toml loop --corner tt``). The dots mark the
+   crossovers.
+
+.. figure:: plots/startup.png
+
+   Current in the core's ibp pin after 1 us and 1 ms supply ramps, tt,
+   extracted core (``signoff sim plots/felpre.toml startup --corner tt``).
+   The row's start time is 0.61 us after the supply reaches 90% with the
+   fast ramp, and 0 with the slow ramp, where the reference follows the
+   supply.
+
+5.1 Input pair sizing
+~~~~~~~~~~~~~~~~~~~~~
 
 At the carrier the output noise is the OTA's input noise times the noise gain
 (Cs + Cp + Cin + Cf)/Cf, so a wider pair lowers its own noise but raises the
@@ -225,14 +649,19 @@ gain applied to it. The trade-off is judged by the signal-to-noise ratio, as
 in Low-Noise Preamplifier for Capacitive Sensors (S. Iep, 1995), section 4.3,
 and not by the pair's noise voltage. The pair's width was therefore chosen
 from a closed-loop .noise sweep of the gate capacitance Cin of one input
-device at fixed drain current and length (L = 0.5 um, 200 uA per device),
-plotted as output noise per unit of signal. Each point simulates the whole
-top level at tt with the real bias, feedback and DC path. The sweep is ``make sweep``
-(scripts/input_sweep.py), which writes doc/input_sweep.csv and the plot below.
+device at fixed drain current and length (L = 0.5 um, about 190 uA per
+device), plotted as output noise per unit of signal. Each point simulates the whole
+top level with the real bias, feedback and DC path, with the core as a
+schematic, because each point redraws the pair.
 
-.. image:: plots/input_sweep.png
+.. figure:: plots/input_sweep.png
 
-The table gives every second point of the sweep (schematic, ``make sweep``).
+   Differential output noise at 27 kHz per unit of signal against the gate
+   capacitance of one input device, 2 pF range, tt, schematic
+   (``make sweep``, scripts/input_sweep.py).
+
+The table gives every second point of the same sweep, which also writes
+doc/input_sweep.csv.
 
 .. list-table::
    :header-rows: 1
@@ -243,124 +672,192 @@ The table gives every second point of the sweep (schematic, ``make sweep``).
      - gm (mS)
      - Output noise (nV/rtHz)
      - Per unit signal (nV/rtHz)
-   * - 0.321
+   * - 0.315
      - 200
-     - 2.271
-     - 48.90
-     - 97.81
-   * - 0.470
-     - 330
-     - 2.556
-     - 45.84
-     - 91.69
-   * - 0.721
-     - 560
-     - 2.828
-     - 44.17
-     - 88.36
-   * - 1.135
-     - 950
-     - 3.076
-     - 43.79
-     - 87.60 (chosen)
-   * - 1.803
-     - 1590
-     - 3.310
-     - 44.68
-     - 89.41
-   * - 2.930
-     - 2680
-     - 3.549
-     - 47.32
-     - 94.74
-   * - 4.813
-     - 4510
-     - 3.791
-     - 52.80
-     - 105.78
-   * - 7.976
-     - 7590
-     - 4.033
-     - 63.19
-     - 126.77
+     - 2.194
+     - 44.54
+     - 89.31
+   * - 0.474
+     - 340
+     - 2.479
+     - 41.16
+     - 82.51
+   * - 0.723
+     - 570
+     - 2.729
+     - 39.48
+     - 79.15
+   * - 1.136
+     - 960
+     - 2.963
+     - 39.10
+     - 78.40 (least)
+   * - 1.812
+     - 1610
+     - 3.189
+     - 40.10
+     - 80.43
+   * - 2.938
+     - 2700
+     - 3.418
+     - 42.95
+     - 86.19
+   * - 4.819
+     - 4530
+     - 3.652
+     - 48.76
+     - 97.97
+   * - 7.981
+     - 7610
+     - 3.883
+     - 59.59
+     - 119.97
 
 The minimum is broad, because the folding sinks and the DC path carry most of
-the output noise. The pair is W = 950 um at Cin = 1.14 pF.
+the output noise. The pair is W = 950 um, beside the least point of the grid
+at W = 960 um (Cin = 1.14 pF).
 
-6 Blocks
---------
+6 Operation
+-----------
 
-The circuit is divided into the blocks below, one SPICE file each. The
-currents are the blocks' operating points at tt from design-time runs of the
-schematic, which CI does not repeat.
+6.1 Power-up and reset
+~~~~~~~~~~~~~~~~~~~~~~
+
+After the supply ramps, the reference starts by itself within a microsecond
+at every corner (startup row). The chip then releases rst_n, and felpre_ctrl
+holds rst_fb for 256 clock cycles, during which the reset switches set each
+input to its output and the OTA runs in unity feedback. The pseudo-resistors
+alone would take milliseconds hot and far longer cold to settle the inputs.
+ready rises 32 cycles after rst_fb falls.
+
+A reset released while the carrier is present leaves an output offset equal
+to the output at that moment, up to the carrier amplitude. Each output
+therefore swings 0.3 to 1.1 V at 0.4 V peak differential output, and the
+function bench releases both resets at a carrier peak.
+
+6.2 Range change
+~~~~~~~~~~~~~~~~
+
+A change of range passes the two-stage synchroniser and opens a new window
+of 256 cycles. sel_4p takes the new range 128 cycles into it, while Cf2 is
+shorted through the reset switch, so Cf2 joins or leaves with no charge.
+ready falls when the window opens and rises 32 cycles after rst_fb falls. A
+range change during a window restarts it.
+
+The diagram shows the sequence after reset and after a change to the 4 pF
+range, with rst_n and range drawn as they leave their synchronisers (not to
+scale). The table below it gives the marks.
+
+::
+
+   clk     _/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/
+   rst_n   ______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   range   __________________________________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   rst_fb  ~~~~~~~~~~~~~~~~~~~~~~~~~~\_________________/~~~~~~~~~~~~~~~~~~~\_____________
+   sel_4p  ______________________________________________________/~~~~~~~~~~~~~~~~~~~~~~~
+   ready   _______________________________/~~~~~~~~~~~~\________________________/~~~~~~~~
+                 |                   |    |            |         |         |    |
+                 A                   B    C            D         E         F    G
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 70
+   :widths: 8 50 20
 
-   * - Block
-     - Contents
-   * - felpre
-     - top level: core, bias, two feedback networks, two DC paths
-   * - felpre_core
-     - OTA and CMFB, with the core's bias diodes. Its CMFB sense inputs
-       senp and senn are pins of their own, joined to outp and outn at the top
-       level, so the loop bench can break both loops at the outputs.
-   * - felpre_ota
-     - lvt pair W = 950 um, L = 0.5 um, 396 uA tail; NMOS sinks 260 uA each,
-       L = 4 um; NMOS and lvt PMOS cascodes; lvt PMOS sources 100 uA each;
-       5 pF MIM compensation per output
-   * - felpre_cmfb
-     - 4 MOhm of high_po poly per side with bypass MIM, lvt PMOS error pair
-       at 60 uA, diode loads with cross-coupled devices at 0.75 of their size
-       for DC gain, steering devices of 2.5 times the diode that take about
-       42 uA per side of the sink current
-   * - felpre_bias
-     - beta multiplier (K = 4, 5 uA per branch, 19.1 kOhm high_po), start-up
-       inverter and kick device, four 10 uA outputs, and a 270 nA leg for the
-       pseudo-resistors
-   * - felpre_feedback
-     - Cf1 and Cf2, 2 pF MIM each; series, shunt and reset switches, all
-       minimum NMOS; inverters for the gate signals
-   * - felpre_pseudores
-     - two NMOS halves (W = 1.68 um, L = 16 um) in isolated p-wells, each
-       biased by a replica of ten copies of itself fed about 0.28 nA at tt, so the
-       DC path is 1.44 to 2.45 GOhm over the corners; the input half's replica and well
-       sit on a unity follower of the input (lvt pair W = 8 um, L = 8 um), the
-       output half's on the output itself; 0.8 pF gate bootstrap on each side
-   * - felpre_ctrl
-     - synchronisers, 256-cycle window counter, ready delay
+   * - Mark
+     - Event
+     - Cycles after
+   * - A
+     - rst_n released, after its synchroniser
+     - -
+   * - B
+     - rst_fb falls
+     - 256 after A
+   * - C
+     - ready rises
+     - 32 after B
+   * - D
+     - the synchronised range changes, rst_fb rises and ready falls
+     - -
+   * - E
+     - sel_4p takes the new range
+     - 128 after D
+   * - F
+     - rst_fb falls
+     - 256 after D
+   * - G
+     - ready rises
+     - 32 after F
 
 7 DC path
 ---------
 
 The DC path must carry the input node's leakage with a small drop and add
 little noise. The feedback switches' junctions leak 0.94 fA at 27 C and
-2.2 pA at 105 C from each input, 4.5 pA in the 4 pF range (operating point of
-one feedback network with its input held at 0.7 V, schematic, design-time run
-outside CI). A pseudo-resistor
-set by junction or off-state leakage scales with temperature as that leakage
-does, and its drop missed the 20 mV input guard at every corner (see
-doc/failures.rst). The bias-controlled element instead holds its
-small-signal resistance between 0.5 and 2 GOhm over the corners, which keeps
-the leakage drop within a few millivolts, and its noise into Cf at 27 kHz
-stays well inside the noise row.
+2.2 pA at 105 C from each input, 4.5 pA in the 4 pF range (operating point
+of one feedback network with its input held at 0.7 V, schematic,
+design-time run). A pseudo-resistor set by junction or off-state leakage
+scales with temperature as that leakage does, and its drop missed the 20 mV
+input guard at every corner (Design failures, note 1). The bias-controlled
+element instead holds its small-signal resistance within a factor of two
+over the corners (table below), which keeps the leakage drop within a few
+millivolts, and its noise into Cf at 27 kHz stays well inside the noise row.
 
-Each half saturates at about 42 pA at tt when it is the source side (a DC
-sweep of the element at design time), so the
-element is symmetric, and the rectify bench finds the input level at which
-the mean current over a 0.3 to 1.1 V carrier period is zero. The follower's
-offset and the halves' threshold mismatch unbalance the two limits, so the
-row is judged on ten fixed-seed mismatch samples at every corner, and the
-level stays within 29 mV of vcm in all fifty.
+The table below gives the resistance and the inputs' DC error at each
+corner.
+
+.. dc path figures begin (scripts/results_table.py)
+
+The noise bench prints the small-signal resistance of a DC path biased like
+those of the circuit, and the largest distance of either input from vcm at
+the operating point, 2 pF range. The figures come from run felpre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10
+
+   * - Corner
+     - DC path (GOhm)
+     - Input DC error (mV)
+   * - tt
+     - 1.751
+     - 0.3928
+   * - ss_cold
+     - 2.2
+     - 0.8004
+   * - ss_hot
+     - 2.124
+     - 7.686
+   * - ff_cold
+     - 1.294
+     - 2.075
+   * - ff_hot
+     - 1.323
+     - 4.108
+
+.. dc path figures end
+
+Each half is biased by a replica of ten copies of itself, so corner shifts
+of the threshold cancel, fed from vbpr through a chain of eight PMOS devices
+(W = 1.5 um, L = 20 um) that passes about 0.28 nA at tt. The element is
+symmetric, and the rectify bench finds the input level at which the mean
+current over a 0.3 to 1.1 V carrier period is zero. The follower's offset and
+the halves' threshold mismatch unbalance the two limits, so the row is judged
+on ten fixed-seed mismatch samples at every corner (section 4.2).
 
 The price is noise. The input half's channel noise current, 4kT times its
-conductance at Vds = 0, flows into the input at the carrier, while the output
-half's flows mostly through mid to out. The replica feed is therefore held to
-about 0.28 nA at tt by a chain of eight devices, which leaves 0.2 mV of the
-20 mV input guard in the worst psrr sample at ss_hot in the 4 pF range. The
-output noise is 39.7 nV/rtHz at tt with the extracted core
-(doc/attempts/noise_dc_path_3.rst).
+conductance at Vds = 0, flows into the input at the carrier, because the
+halves' gate capacitance holds their shared drain, while the output half's
+flows mostly through that drain to the output. The half's conductance
+follows the feed current, so the noise falls as its square root. Three
+recorded attempts (DC path noise, attempts 1 to 3) measured the share and
+lengthened the feed chain from six devices (0.37 nA) to twelve and then
+nine. Nine met the noise stretch row, but the whole sign-off run put one psrr
+mismatch sample (ss_hot, 4 pF range) 21.7 mV from vcm, past the 20 mV guard
+of every operating-point bench. Eight devices were kept. With them the
+output noise at tt is 39.7 nV/rtHz on the extracted core, against the
+stretch row's 40 nV/rtHz (noise_stretch in section 4.2), and the worst psrr
+sample sat 19.8 mV from vcm in the attempt's run, the open finding
+input_guard.
 
 Each isolated pwell is a 36 x 18 um junction to the deep nwell on vdd. It is
 a copy of the kit's pw2dn model without its series resistance, which at
@@ -368,24 +865,27 @@ areas in um^2 is about 1e-12 Ohm and gave ngspice a wrong operating point.
 At 1.1 V reverse it leaks 6.6 fA at tt and 77 pA at ff_hot, and adds 0.20 pF
 at tt.
 
-8 Drawn core
-------------
+8 Layout
+--------
 
 felpre_core (the OTA, the CMFB and the core's bias diodes) is drawn in Magic
 from the kit's device generators by layout/felpre_core.tcl, which sources
 one script for each of the three cells (layout/felpre_ota.tcl,
 layout/felpre_cmfb.tcl, layout/felpre_core_bias.tcl) and the drawing
-procedures of layout/draw.tcl. ``make layout`` writes build/layout/felpre_core.gds,
-and doc/plots/felpre_core_layout.png is drawn from it by
-scripts/layout_plot.py (``make plots``).
+procedures of layout/draw.tcl. ``make layout`` writes
+build/layout/felpre_core.gds, and ``make plots`` draws the picture below
+from it (scripts/layout_plot.py).
 
-.. image:: plots/felpre_core_layout.png
+.. figure:: plots/felpre_core_layout.png
 
-The core is 351.4 x 245.0 um (86100 um2). The bias diodes sit on the left,
-mirrored so that their pins face the OTA, the OTA in the middle and the CMFB
-on the right. Routes between the cells run vertically on metal3 in the two
-channels and horizontally on metal4 below and above the cells. The matching
-is drawn as follows.
+   felpre_core, 351.4 x 245.0 um, from build/layout/felpre_core.gds.
+
+The core is 351.4 x 245.0 um (86100 um2, ``signoff run
+signoff/felpre_core.toml``). The bias diodes sit on the left, mirrored so
+that their pins face the OTA, the OTA in the middle and the CMFB on the
+right. Routes between the cells run vertically on metal3 in the two channels
+and horizontally on metal4 below and above the cells. The matching is drawn
+as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -409,25 +909,88 @@ is drawn as follows.
    * - CMFB pair, loads and steering devices
      - A B B A rows of half-size units
 
-signoff/felpre_core.toml checks the drawn core alone: DRC in the kit's
-KLayout deck and in Magic's full rules, LVS by netgen, a capacitance-only
-extraction, and the pm_core row, the core in unity feedback with 2 pF on each
-output and ideal bias currents. Every bench of signoff/felpre.toml then
-simulates the extracted core, with the feedback networks, the DC paths and
-the bias block from their schematics. The planted fault
-tests/faults/comp_upper_row_open.patch stops the metal4 leads of the upper
-row of compensation units short of their plates, so each output keeps half
-its compensation, and pm_core catches it (LVS also fails).
+The same run gives the checks of the drawn core in the table below.
 
-9 Verification
---------------
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Check
+     - Result
+   * - DRC
+     - no violation in the kit's KLayout deck and Magic's full rules
+       (antenna and density rules not run)
+   * - LVS
+     - 61 devices and 13 ports match (netgen)
+   * - Extraction
+     - capacitance only, 5982 fF of wiring
+   * - pm_core
+     - 61.2 deg at worst (ff_cold) against at least 55 deg, the core alone in
+       unity feedback with 2 pF per output and ideal bias currents
+   * - Planted fault
+     - comp_upper_row_open leaves the upper row of compensation units
+       unconnected, and pm_core falls to 54.3 deg at ff_cold
+
+Every bench of signoff/felpre.toml simulates this extraction, with the
+feedback networks, the DC paths and the bias block from their schematics.
+Those three blocks are not drawn yet.
+
+9 Model
+-------
+
+The behavioural model of felpre is a Verilog-A module compiled by OpenVAF,
+whose parameters are taken from block runs of the transistors. Its agreement
+with the transistors is judged by the model_noise and model_gain rows at
+every corner, at most 1 dB each.
+
+The two tables below give the model's parameters and its agreement at each
+corner. Their figures come from the model bench, which has not run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 40
+
+   * - Parameter
+     - Value
+     - Source
+   * - -
+     - -
+     - model bench
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20
+
+   * - Corner
+     - Noise, model against transistors (dB)
+     - Gain, model against transistors (dB)
+   * - tt
+     - -
+     - -
+   * - ss_cold
+     - -
+     - -
+   * - ss_hot
+     - -
+     - -
+   * - ff_cold
+     - -
+     - -
+   * - ff_hot
+     - -
+     - -
+
+.. figure:: plots/model_vs_transistors.png
+
+   Model against transistors.
+
+10 Verification
+---------------
 
 Every row has one bench, a plain ngspice deck under bench/, run by
-``signoff`` at the corners of the specification: tt (1.8 V, 27 C), ss_cold and
-ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V,
--40 and 105 C, passives low). gmin is 1e-18 S, and every bench that starts
-from an operating point gives no value when an input sits more than 20 mV
-from vcm.
+``signoff`` at the five corners of section 4.1. gmin is 1e-18 S, and every
+bench that starts from an operating point gives no value when an input sits
+more than 20 mV from vcm. The table gives the benches.
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +1025,8 @@ from vcm.
        buffers on the switch gates, reset released at carrier peaks
      - amp_err_pct, vocm_err_mv
    * - rectify
-     - transient sweep of the input level under a 0.3 to 1.1 V carrier
+     - transient sweep of the input level under a 0.3 to 1.1 V carrier,
+       felpre_pseudores alone, 10 mismatch samples
      - rect_mv
    * - core_loop
      - double injection at the outputs of felpre_core alone in unity
@@ -471,11 +1035,39 @@ from vcm.
 
 The waveform figures are computed by felpre/post.py from the tables that
 each deck writes, and felpre/measure.py holds the measurements, which have
-their own tests (``make test``). The planted fault
-tests/faults/startup_sense_on_vres.patch ties the start-up sense device to
-the wrong node, and the startup row catches it.
+their own tests (``make test``), as does the table writer of section 4.2.
 
-Not run yet: the drawn and extracted core, the Verilog-A model, the logic
-bench and reset test, and the OpenROAD flow of felpre_ctrl. Each stands in
-signoff/pending. The runs at the crossings of the ranges are in
-doc/crossings.rst.
+Mismatch is simulated with fixed seeds on ten samples at every corner for
+the psrr row in both ranges (100 runs) and for the rectify row (50 runs).
+felpre_core's own run simulates no mismatch.
+
+Two planted faults must each turn a passing row into a failing figure, and
+both were caught in the run of section 4.2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 30
+
+   * - Fault
+     - Change
+     - Caught by
+   * - startup_sense_on_vres
+     - the start-up sense device tied to the wrong node, so the reference
+       settles tens of microseconds late
+     - startup, 139.2 us at ss_hot with the 1 ms ramp
+   * - comp_upper_row_open
+     - the upper row of compensation MIMs left unconnected in the layout
+     - pm_core, 54.3 deg at ff_cold (LVS also fails)
+
+The shortest bench of each block was also run at four crossings of the
+supply, temperature and process ranges that the five corners do not cover
+(crossings/felpre.toml, ``make crossings``), and every row held at each in
+its recorded run (felpre at the range crossings, section 3).
+
+The following were not run: the Verilog-A model and its bench (model_noise,
+model_gain), the self-checking bench and the reset test of felpre_ctrl
+(logic_bench, logic_reset), and the OpenROAD flow of felpre_ctrl
+(flow_violations, flow_setup, flow_hold). Each stands in signoff/pending.
+felpre_feedback, felpre_pseudores and felpre_bias are not drawn, so their
+figures are from the schematic with estimated wire loads, and the antenna
+and density rules were not run on the core.

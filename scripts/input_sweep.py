@@ -122,9 +122,9 @@ cln     outn    0    2p
 
 .control
 op
-let cin = @m.xdut.xcore.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[cgg]
-let gm = @m.xdut.xcore.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[gm]
-let id = @m.xdut.xcore.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[id]
+let cin = @m.xdut.xopen.xcore.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let gm = @m.xdut.xopen.xcore.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[gm]
+let id = @m.xdut.xopen.xcore.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[id]
 let vin_err = abs(v(inp) - v(vcm))
 print cin gm id vin_err
 noise v(outp,outn) vsp lin 1 {CARRIER_HZ:g} {CARRIER_HZ:g}
