@@ -8,7 +8,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build cosim layout plots typical signoff crossings test sweep datasheet-plots datasheet-table clean
+.PHONY: all deps build cosim layout plots typical signoff crossings logic flow test sweep datasheet-plots datasheet-table clean
 
 all: build
 
@@ -45,6 +45,13 @@ signoff: deps build
 # shortest bench of each block at the range crossings, outside CI
 crossings: deps build
 	signoff sim crossings/felpre.toml loop startup gain rectify -j 2
+
+# control logic around the model, and its OpenROAD flow
+logic: deps
+	signoff sim $(CONFIG) logic
+
+flow: deps
+	signoff sim $(CONFIG) flow
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -57,7 +57,7 @@ Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/ru
 
 ## Use
 
-The tools of the machine image are needed: ngspice 45 with its ivlng support, Icarus Verilog, Magic with the SKY130 kit in $PDK_ROOT, and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Python packages are in requirements.txt.
+The tools of the machine image are needed: ngspice 45 with its ivlng support, Icarus Verilog, OpenVAF, Magic with the SKY130 kit in $PDK_ROOT, Yosys, OpenROAD and KLayout with the OpenROAD flow scripts in $FLOW_HOME, and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Python packages are in requirements.txt.
 
 The whole circuit at typical, from power-up with its logic, prints its figures:
 
@@ -67,7 +67,7 @@ The tests of the project's own measurements:
 
     make test
 
-`make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst) and `make sweep` repeats the input-pair sweep of the datasheet.
+`make logic` runs the reset test and the self-checking bench of felpre_ctrl around the Verilog-A model, and `make flow` takes felpre_ctrl through the stock OpenROAD flow (datasheet section 10). `make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst) and `make sweep` repeats the input-pair sweep of the datasheet.
 
 ## Drawn core
 
