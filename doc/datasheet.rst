@@ -984,11 +984,145 @@ corner. Their figures come from the model bench, which has not run yet.
 
    Model against transistors.
 
-10 Verification
+10 Control logic
+----------------
+
+felpre_ctrl runs in the rate loop's clock domain. rst_n and range each pass
+a two-stage synchroniser, and a change of the synchronised range is seen one
+edge later by the window counter. The table below gives the sequence that
+the logic bench holds the outputs to, in clock cycles counted from the first
+cycle in which the synchronised signal has its new value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 22 22
+
+   * - Event
+     - rst_fb high
+     - sel_4p takes the range
+     - ready rises
+   * - rst_n asserted
+     - at once
+     - cleared at once
+     - falls at once
+   * - reset released
+     - cycles 0 to 255
+     - cycle 128
+     - cycle 288
+   * - range changed
+     - cycles 1 to 256
+     - cycle 129
+     - cycle 289
+
+A new event restarts the window, and sel_4p holds its value until the
+middle of the window that is running.
+
+The logic bench, bench/logic/run.sh, compiles rtl/felpre_ctrl.sv and the
+model with OpenVAF in its run folder and runs two tests. The reset test
+drives every input to X, asserts rst_n while the clock is still X, then
+runs the clock with fixed-seed random values on range through two resets,
+and counts the outputs that are X or Z at any clock edge after the first
+assertion. The cosimulation runs felpre_ctrl in Icarus
+through d_cosim with the Verilog-A model in ngspice, driven by the sensor of
+the function bench (1 pF from each of two antiphase 27 kHz carriers, 0.5 pF
+on each input, 2 pF on each output). It runs once with a 1 MHz clock and
+once with a 10 MHz clock, and each run contains the events below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 60
+
+   * - Event
+     - Stimulus
+   * - power-up
+     - supply ramp, rst_n released 5 us later, 2 pF range
+   * - range change
+     - range rises, 4 pF range
+   * - short request
+     - range low for 1.25 cycles, sampled by one edge
+   * - change inside a window
+     - range falls, rises again so that the first synchroniser stage takes
+       it one edge before the middle of the window that the fall opened,
+       and falls after the middle of the next window
+   * - reset inside a window
+     - range rises, rst_n low for 4 cycles 60 cycles later
+
+Inputs change a quarter cycle after a rising edge, and the checker
+(felpre/logic.py) refuses a run in which an input moves within an eighth of
+a period of one. It samples the outputs in the middle of each cycle and
+counts as a failure each span of cycles that departs from the sequence
+above, each output level between 20% and 80% of the supply, and each
+change of sel_4p while rst_fb is low or before the middle of its window.
+After each rise of ready it measures the differential output over two
+carrier periods against Cs/Cf of the requested range, and a gain error
+beyond the 2% of the gain rows is a failure too.
+
+The results below are from ``signoff sim signoff/felpre.toml logic`` with
+the model at its default parameters. The gain errors are from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - failures (both clocks)
+     - 0
+     - 0
+   * - unknown_outputs (reset test)
+     - 0
+     - 0
+   * - gain error, 2 pF range, worst
+     - -0.30 %
+     - 2 %
+   * - gain error, 4 pF range, worst
+     - -0.14 %
+     - 2 %
+
+The planted fault tests/faults/sel_first_stage.patch loads sel_4p from the
+synchroniser's first stage, and the request one cycle before the middle of
+a window catches it in both runs.
+
+flow/run.sh takes felpre_ctrl through the stock OpenROAD flow on sky130hd
+with Yosys's slang front end, an 80 x 80 um die, the slow corner
+(ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V) of the cell
+library, a 10 MHz clock and a derate of 0.95 early and 1.05 late.
+flow/felpre_ctrl.sdc leaves the paths from rst_n and range into their
+synchronisers untimed and gives each output 20% of the period. The table
+below gives the results of ``signoff sim signoff/felpre.toml flow``. Each
+slack is the worst over both corners, and violations adds the routing DRC,
+antenna and slew, capacitance and fanout counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - violations
+     - 0
+     - 0
+   * - setup slack
+     - 77.22 ns
+     - at least 0
+   * - hold slack
+     - 0.157 ns
+     - at least 0
+   * - flip-flops
+     - 23
+     -
+   * - cell area without fill
+     - 1159 um2
+     -
+
+11 Verification
 ---------------
 
-Every row has one bench, a plain ngspice deck under bench/, run by
-``signoff`` at the five corners of section 4.1. gmin is 1e-18 S, and every
+Every analog row has one bench, a plain ngspice deck under bench/, run by
+``signoff`` at the five corners of section 4.1. The logic and flow rows have
+command benches with no corners. gmin is 1e-18 S, and every
 bench that starts from an operating point gives no value when an input sits
 more than 20 mV from vcm. The table gives the benches.
 
@@ -1032,6 +1166,14 @@ more than 20 mV from vcm. The table gives the benches.
      - double injection at the outputs of felpre_core alone in unity
        feedback, ideal bias currents (signoff/felpre_core.toml)
      - pm_deg
+   * - logic
+     - Icarus reset test, and felpre_ctrl in Icarus through d_cosim around
+       the Verilog-A model at 1 and 10 MHz (section 10), no corners
+     - failures, unknown_outputs, gain_err_2p_pct, gain_err_4p_pct
+   * - flow
+     - felpre_ctrl through the stock OpenROAD flow on sky130hd (section 10),
+       its own slow and fast Liberty corners
+     - violations, setup_slack_ns, hold_slack_ns
 
 The waveform figures are computed by felpre/post.py from the tables that
 each deck writes, and felpre/measure.py holds the measurements, which have
@@ -1041,8 +1183,8 @@ Mismatch is simulated with fixed seeds on ten samples at every corner for
 the psrr row in both ranges (100 runs) and for the rectify row (50 runs).
 felpre_core's own run simulates no mismatch.
 
-Two planted faults must each turn a passing row into a failing figure, and
-both were caught in the run of section 4.2:
+Each planted fault must turn a passing row into a failing figure. The first
+two were caught in the run of section 4.2:
 
 .. list-table::
    :header-rows: 1
@@ -1058,16 +1200,18 @@ both were caught in the run of section 4.2:
    * - comp_upper_row_open
      - the upper row of compensation MIMs left unconnected in the layout
      - pm_core, 54.3 deg at ff_cold (LVS also fails)
+   * - sel_first_stage
+     - sel_4p loaded from the range synchroniser's first stage
+     - logic_bench, 2 failures (manual run of the patched copy; not yet in
+       a whole run)
 
 The shortest bench of each block was also run at four crossings of the
 supply, temperature and process ranges that the five corners do not cover
 (crossings/felpre.toml, ``make crossings``), and every row held at each in
 its recorded run (felpre at the range crossings, section 3).
 
-The following were not run: the Verilog-A model and its bench (model_noise,
-model_gain), the self-checking bench and the reset test of felpre_ctrl
-(logic_bench, logic_reset), and the OpenROAD flow of felpre_ctrl
-(flow_violations, flow_setup, flow_hold). Each stands in signoff/pending.
+The following were not run: the Verilog-A model's bench (model_noise,
+model_gain), which stands in signoff/pending.
 felpre_feedback, felpre_pseudores and felpre_bias are not drawn, so their
 figures are from the schematic with estimated wire loads, and the antenna
 and density rules were not run on the core.
