@@ -8,7 +8,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build cosim layout plots typical signoff crossings logic flow test sweep datasheet-plots datasheet-table clean
+.PHONY: all deps build cosim layout model plots typical signoff crossings logic flow test sweep records model-plot datasheet-plots datasheet-table clean
 
 all: build
 
@@ -16,11 +16,16 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-build: cosim layout
+build: cosim layout model
 
 # co-simulation image of the control logic
 cosim:
 	bash scripts/build_cosim.sh
+
+# Verilog-A model, compiled by OpenVAF
+model:
+	mkdir -p build/model
+	openvaf -o build/model/felpre.osdi model/felpre.va
 
 # drawn core, GDS in build/layout
 # Magic exits 0 after a Tcl error, so the GDS itself is checked.
@@ -55,6 +60,16 @@ flow: deps
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+# model against the transistors at tt, plot from the model bench's run folder
+model-plot: deps build
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) scripts/model_plot.py
+
+# long runs of the model, results committed under doc/records
+records: deps build
+	signoff sim $(CONFIG) model --corner tt
+	nice -n 10 $(PYTHON) scripts/model_records.py
 
 # input pair width against output noise per unit of signal
 sweep: deps
