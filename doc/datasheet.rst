@@ -938,51 +938,103 @@ Those three blocks are not drawn yet.
 9 Model
 -------
 
-The behavioural model of felpre is a Verilog-A module compiled by OpenVAF,
-whose parameters are taken from block runs of the transistors. Its agreement
-with the transistors is judged by the model_noise and model_gain rows at
-every corner, at most 1 dB each.
+model/felpre.va is a Verilog-A model of the whole preamplifier seen from its
+pins, compiled by OpenVAF (``make build``). It is continuous in time. A
+one-pole transconductance stage with its output resistance and capacitance
+drives each output, and the common-mode loop holds their mean at vcm. The
+feedback capacitors, the range switch and the reset switch are smooth
+conductances set by sel_4p and rst_fb at half the supply. The DC path is a
+conductance with its capacitance and a noise current, white and flicker,
+plus the noise charge of the input follower, which rises with frequency. The
+input noise is white and flicker, and the supply current and the supply
+gain are constants of the corner.
 
-The two tables below give the model's parameters and its agreement at each
-corner. Their figures come from the model bench, which has not run yet.
+felpre/model.py is the command bench ``model``. At each corner it runs the
+blocks through signoff's netlists: the extracted core open loop, one
+feedback network in both ranges, both DC paths on one bias block, driven
+and read differentially at the inputs' own DC level, and the supply current.
+It fits the parameters, simulates the model and the transistors in the same
+closed-loop bench, and prints the difference of the output noise at 27 kHz
+in the 2 pF range and the worse gain difference of the two ranges. The
+table below gives the parameters at tt from
+``signoff sim signoff/felpre.toml model --corner tt``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 40
+   :widths: 16 18 50
 
    * - Parameter
-     - Value
+     - Value at tt
      - Source
-   * - -
-     - -
-     - model bench
+   * - gm
+     - 2.52 mS
+     - core open loop, output short-circuit current at 27 kHz
+   * - ro, co
+     - 269 kOhm, 6.08 pF
+     - core open loop, gain at low frequency and at 27 kHz
+   * - cin
+     - 1.32 pF
+     - core open loop, input current at 27 kHz
+   * - en_white
+     - 6.5 nV/rtHz
+     - core input noise, fit from 2.7 Hz to 10 MHz
+   * - en_flicker, en_exponent
+     - 0.82 uV/rtHz at 1 Hz, 0.85
+     - same fit
+   * - gcm, vocm_offset
+     - 1.51 mS, -0.39 mV
+     - core common-mode run
+   * - cf1, cf2
+     - 2.000 pF, 2.000 pF
+     - feedback network, both ranges
+   * - g_sel, g_rst
+     - 60.5 uS, 60.6 uS
+     - feedback network, switch conductance when on
+   * - gdc
+     - 0.571 nS (1.75 GOhm)
+     - DC paths, differential admittance at 27 kHz
+   * - idc_white
+     - 1.93 fA/rtHz
+     - DC paths, differential noise current, with its flicker and
+       follower terms
+   * - idd_core, ibias, idd_dc
+     - 0.684 mA, 57.6 uA, 0.43 uA
+     - supply current of each block
+
+The table below gives the agreement at each corner, from the model bench of
+the sign-off run named in section 4.2. Both rows allow 1 dB.
+
+.. agreement begin
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 20 20
+   :widths: 12 18 18 18 18
 
    * - Corner
-     - Noise, model against transistors (dB)
-     - Gain, model against transistors (dB)
-   * - tt
-     - -
-     - -
-   * - ss_cold
-     - -
-     - -
-   * - ss_hot
-     - -
-     - -
-   * - ff_cold
-     - -
-     - -
-   * - ff_hot
-     - -
-     - -
+     - Noise, model (nV/rtHz)
+     - Noise, transistors (nV/rtHz)
+     - Noise difference (dB)
+     - Gain difference (dB)
+
+.. agreement end
+
+The model holds within 0.1 dB at 27 kHz, but two departures remain. The DC
+path's noise current has a peak near 400 kHz at tt that the model's single
+lag misses by up to 3 dB of that path's share. The model bench sets the
+inputs' DC level with the 2 pF range's switch leakage, so its noise in the
+4 pF range reads up to 0.4 dB high (ss_hot). Neither is judged by a row,
+and both stand in signoff/pending.
 
 .. figure:: plots/model_vs_transistors.png
 
-   Model against transistors.
+   Output noise and gain of the model and the transistors at tt, both
+   ranges (``make model-plot``).
+
+Two records too long for CI use the model and are kept with their command
+under doc/records (``make records``). The output noise from 10 Hz to 10 MHz
+reads 39.96 nV/rtHz at 27 kHz in the 2 pF range and 27.69 in the 4 pF range.
+A range toggled every 200 us for 2 ms with the carrier present gives every
+one of its ten windows within 0.47% of Cs/Cf.
 
 10 Control logic
 ----------------

@@ -210,8 +210,11 @@ of signoff/felpre.toml and signoff/felpre_core.toml on the drawn core.
      - The DC path carried over half the output noise power at tt, led by
        the input-side follower.
      - high
-     - Three recorded attempts, in doc/attempts.
-     - noise, rectify, flat and function rows.
+     - Three recorded attempts, in doc/attempts. The model takes the DC
+       path's noise current from a differential noise run of both
+       pseudo-resistors on one bias block at each corner, and holds within
+       0.1 dB of the transistors.
+     - noise, rectify, flat and function rows; model_noise and model_gain.
    * - C10
      - Each output carried about 300 nV/rtHz of common-mode noise.
      - risk

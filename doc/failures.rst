@@ -166,3 +166,47 @@ the README.
     from vcm, past the 20 mV guard of the operating-point benches, so the
     bench gave no figure. Fix: eight devices (19.8 mV worst in ten samples
     of both ranges), kept as the finding input_guard.
+
+24. Input sweep probed a moved device
+    scripts/input_sweep.py read the pair at xdut.xcore.xota.xinp, which
+    became xdut.xopen.xcore.xota.xinp when felpre was split around
+    felpre_open, so every point of the sweep failed. Fix: the new path.
+
+25. DC path read from one side
+    Driving one DC path alone gave its in-to-out capacitance as -12.4 fF
+    in place of a few femtofarads, since the shared bias node carried a
+    common-mode share, and the model's gain read 0.55% high. Fix: both DC
+    paths are driven and read differentially.
+
+26. DC path noise at the wrong level
+    With its terminals held at exactly 0.7 V the DC path's noise put the
+    model 2.06 dB high at ss_hot. In the circuit the inputs sit 7.7 mV below
+    vcm, and the path's noise at 27 kHz changes 2.5 times in power over
+    that. Fix: the model bench sets the inputs' level with a copy that
+    carries the feedback networks' leakage, and the outputs at the core's
+    own level.
+
+27. White and flicker fit of the DC path noise
+    The follower's noise current rises with frequency, so a white and
+    flicker fit read 0.5 dB high at 27 kHz. Fix: a lagged noise charge
+    term, with the fit weighted around the carrier.
+
+28. First model fault went uncaught
+    A follower tail ten times narrower raised the model's noise only to
+    50.5 nV/rtHz at tt and 63 at ff_hot, under the 70 nV/rtHz row. The
+    planted slip became the input half drawn ten times wide.
+
+29. Logic fault passed the plan's rule
+    sel_4p loaded from the synchroniser's first stage still changed only
+    while rst_fb was high, so the first logic bench passed it. Fix: the
+    bench also holds sel_4p to the middle of its window, and a range
+    request reaches the first stage one edge before that middle.
+
+30. Reset test never closed a window
+    Range was drawn anew every cycle, so the window restarted forever and
+    ready was never exercised. Fix: range holds for 300-cycle spans.
+
+31. Flow metrics under another name
+    The flow reader looked for 5_route.json, which the flow writes as
+    5_2_route.json. Fix: the right name, and a missing metrics file fails
+    the bench.

@@ -1,6 +1,6 @@
 # felpre
 
-felpre is a fully differential charge preamplifier for the two sense electrodes of a MEMS tuning-fork gyroscope, at transistor level on SKY130 at 1.8 V. Each electrode couples its charge through the 1 pF sense capacitance into a virtual-ground input, and a feedback capacitor of 2 pF, or 4 pF for half gain, turns it into a differential voltage at the 27 kHz carrier. The PMOS input pair is sized by its gate capacitance against the sensor and its parasitics, for the lowest output noise per unit of signal. Its control logic, felpre_ctrl, sits beside it in the rate loop's clock domain and sequences the feedback reset and the range. The core (OTA, CMFB and their bias diodes) is drawn in Magic and every row is judged on its extraction.
+felpre is a fully differential charge preamplifier for the two sense electrodes of a MEMS tuning-fork gyroscope, at transistor level on SKY130 at 1.8 V. Each electrode couples its charge through the 1 pF sense capacitance into a virtual-ground input, and a feedback capacitor of 2 pF, or 4 pF for half gain, turns it into a differential voltage at the 27 kHz carrier. The PMOS input pair is sized by its gate capacitance against the sensor and its parasitics, for the lowest output noise per unit of signal. Its control logic, felpre_ctrl, sits beside it in the rate loop's clock domain and sequences the feedback reset and the range. The core (OTA, CMFB and their bias diodes) is drawn in Magic and every row is judged on its extraction. A Verilog-A model with its parameters from block runs at each corner follows the transistors within 0.1 dB, and felpre_ctrl has a self-checking bench around that model, a reset test and a run through the stock OpenROAD flow.
 
 ## Block diagram
 
@@ -67,7 +67,7 @@ The tests of the project's own measurements:
 
     make test
 
-`make logic` runs the reset test and the self-checking bench of felpre_ctrl around the Verilog-A model, and `make flow` takes felpre_ctrl through the stock OpenROAD flow (datasheet section 10). `make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst) and `make sweep` repeats the input-pair sweep of the datasheet.
+`make logic` runs the reset test and the self-checking bench of felpre_ctrl around the Verilog-A model, and `make flow` takes felpre_ctrl through the stock OpenROAD flow (datasheet section 10). `make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst) and `make sweep` repeats the input-pair sweep of the datasheet. `make datasheet-plots` redraws the datasheet's curves from the extracted core at tt, `make datasheet-table` rewrites its characteristics table from the last sign-off run, `make model-plot` draws the model against the transistors, and `make records` repeats the model's long runs.
 
 ## Drawn core
 
@@ -79,9 +79,10 @@ felpre_core is 351.4 x 245.0 um (86100 um2, `signoff run signoff/felpre_core.tom
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.rst | ports, operation, characteristics, input pair sizing |
+| doc/datasheet.rst | pins, characteristics over the corners, curves, operation, DC path, layout, model, control logic, verification |
 | doc/design_review.rst | faults found in the plan and the runs that cover them |
 | doc/failures.rst | design failures met and their fixes |
 | doc/crossings.rst | block benches at the crossings of the supply, temperature and process ranges |
 | doc/attempts/ | recorded attempts at the DC path's noise |
+| doc/records/ | model runs too long for CI (`make records`) |
 | signoff/pending | rows and parts not met or not built yet, with their reasons |
