@@ -220,7 +220,7 @@ corners and samples that it ran at, with the corner (and sample) of each
 end. Typical is the value at tt, or the median of the tt samples. The runs
 are:
 
-- felpre: ``signoff run signoff/felpre.toml``, verdict OPEN
+- felpre: ``signoff run signoff/felpre.toml``, verdict PASS
 - felpre_core: ``signoff run signoff/felpre_core.toml``, verdict PASS
 - felpre_plots.sim.idd: ``signoff sim plots/felpre.toml idd``
 
@@ -426,6 +426,69 @@ are:
      - mV
      - extracted core
      - felpre
+   * - model_noise
+     - Verilog-A model against transistors, output noise at 27 kHz
+     - 0.03404 (ss_cold)
+     - 0.06432
+     - 0.07543 (ss_hot)
+     - at most 1
+     - dB
+     - model against extracted core
+     - felpre
+   * - model_gain
+     - Verilog-A model against transistors, gain at 27 kHz, both ranges
+     - 0.009253 (ss_hot)
+     - 0.01031
+     - 0.02661 (ff_cold)
+     - at most 1
+     - dB
+     - model against extracted core
+     - felpre
+   * - logic_bench
+     - Self-checking bench of the control logic around the preamplifier model, tt only
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     - at most 0
+     - errors
+     - RTL and model
+     - felpre
+   * - logic_reset
+     - Reset test in Icarus: outputs unknown after reset, tt only
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     - at most 0
+     - outputs
+     - RTL
+     - felpre
+   * - flow_violations
+     - Routing and DRC violations of the control logic in the stock OpenROAD flow, tt only
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     - at most 0
+     - violations
+     - RTL through the flow
+     - felpre
+   * - flow_setup
+     - Worst setup slack at the slow and fast corners with a 5% derate, tt only
+     - 77.22 (tt)
+     - 77.22
+     - 77.22 (tt)
+     - at least 0
+     - ns
+     - RTL through the flow
+     - felpre
+   * - flow_hold
+     - Worst hold slack at the slow and fast corners with a 5% derate, tt only
+     - 0.1575 (tt)
+     - 0.1575
+     - 0.1575 (tt)
+     - at least 0
+     - ns
+     - RTL through the flow
+     - felpre
    * - rectify
      - Input level at zero mean pseudo-resistor current, 0.3 to 1.1 V output swing, against vcm, under mismatch, 10 samples at each corner
      - 0.6865 (ss_hot s7)
@@ -434,6 +497,15 @@ are:
      - at most 50
      - mV
      - schematic
+     - felpre
+   * - model_noise_own
+     - Differential output noise of the Verilog-A model at 27 kHz, 2 pF range, parameters from block runs
+     - 32.11 (ss_cold)
+     - 39.95
+     - 52.68 (ff_hot)
+     - at most 70
+     - nV/rtHz
+     - model
      - felpre
    * - pm_core
      - Differential loop phase margin of the extracted core alone in unity feedback (its reset mode), 2 pF on each output
@@ -462,29 +534,6 @@ are:
      - nV/rtHz
      - extracted core
      - felpre
-
-The rows below gave no value in these runs.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 60
-
-   * - Row
-     - Reason
-   * - model_noise
-     - the Verilog-A model and its Python script are not written yet, so there is no model bench
-   * - model_gain
-     - the Verilog-A model and its Python script are not written yet, so there is no model bench
-   * - logic_bench
-     - the self-checking bench of felpre_ctrl around the model is not written yet
-   * - logic_reset
-     - the Icarus reset test of felpre_ctrl is not written yet
-   * - flow_violations
-     - the OpenROAD flow script for felpre_ctrl is not written yet
-   * - flow_setup
-     - the OpenROAD flow script for felpre_ctrl is not written yet
-   * - flow_hold
-     - the OpenROAD flow script for felpre_ctrl is not written yet
 
 .. characteristics end
 
@@ -1004,8 +1053,6 @@ table below gives the parameters at tt from
 The table below gives the agreement at each corner, from the model bench of
 the sign-off run named in section 4.2. Both rows allow 1 dB.
 
-.. agreement begin
-
 .. list-table::
    :header-rows: 1
    :widths: 12 18 18 18 18
@@ -1015,8 +1062,31 @@ the sign-off run named in section 4.2. Both rows allow 1 dB.
      - Noise, transistors (nV/rtHz)
      - Noise difference (dB)
      - Gain difference (dB)
-
-.. agreement end
+   * - tt
+     - 39.95
+     - 39.66
+     - 0.064
+     - 0.010
+   * - ss_cold
+     - 32.11
+     - 31.99
+     - 0.034
+     - 0.022
+   * - ss_hot
+     - 39.75
+     - 39.41
+     - 0.075
+     - 0.009
+   * - ff_cold
+     - 40.65
+     - 40.99
+     - 0.073
+     - 0.027
+   * - ff_hot
+     - 52.68
+     - 52.42
+     - 0.043
+     - 0.012
 
 The model holds within 0.1 dB at 27 kHz, but two departures remain. The DC
 path's noise current has a peak near 400 kHz at tt that the model's single
@@ -1109,8 +1179,8 @@ After each rise of ready it measures the differential output over two
 carrier periods against Cs/Cf of the requested range, and a gain error
 beyond the 2% of the gain rows is a failure too.
 
-The results below are from ``signoff sim signoff/felpre.toml logic`` with
-the model at its default parameters. The gain errors are from the model.
+The results below are from the logic bench of the sign-off run named in
+section 4.2, with the model at its default parameters (tt). The gain errors are from the model.
 
 .. list-table::
    :header-rows: 1
@@ -1126,10 +1196,10 @@ the model at its default parameters. The gain errors are from the model.
      - 0
      - 0
    * - gain error, 2 pF range, worst
-     - -0.30 %
+     - -0.46 %
      - 2 %
    * - gain error, 4 pF range, worst
-     - -0.14 %
+     - -0.30 %
      - 2 %
 
 The planted fault tests/faults/sel_first_stage.patch loads sel_4p from the
@@ -1142,7 +1212,7 @@ with Yosys's slang front end, an 80 x 80 um die, the slow corner
 library, a 10 MHz clock and a derate of 0.95 early and 1.05 late.
 flow/felpre_ctrl.sdc leaves the paths from rst_n and range into their
 synchronisers untimed and gives each output 20% of the period. The table
-below gives the results of ``signoff sim signoff/felpre.toml flow``. Each
+below gives the results of the flow bench of the same run. Each
 slack is the worst over both corners, and violations adds the routing DRC,
 antenna and slew, capacitance and fanout counts.
 
@@ -1235,8 +1305,8 @@ Mismatch is simulated with fixed seeds on ten samples at every corner for
 the psrr row in both ranges (100 runs) and for the rectify row (50 runs).
 felpre_core's own run simulates no mismatch.
 
-Each planted fault must turn a passing row into a failing figure. The first
-two were caught in the run of section 4.2:
+Each planted fault must turn a passing row into a failing figure, and every
+one was caught in the run of section 4.2:
 
 .. list-table::
    :header-rows: 1
@@ -1254,16 +1324,66 @@ two were caught in the run of section 4.2:
      - pm_core, 54.3 deg at ff_cold (LVS also fails)
    * - sel_first_stage
      - sel_4p loaded from the range synchroniser's first stage
-     - logic_bench, 2 failures (manual run of the patched copy; not yet in
-       a whole run)
+     - logic_bench, 2 failures
+   * - pseudores_input_half_wide
+     - the DC path's input half drawn 16.8 um wide in place of 1.68 um
+     - model_noise_own, the model's noise 122.3 nV/rtHz at ff_hot, over
+       70 at four of the five corners
 
 The shortest bench of each block was also run at four crossings of the
 supply, temperature and process ranges that the five corners do not cover
 (crossings/felpre.toml, ``make crossings``), and every row held at each in
 its recorded run (felpre at the range crossings, section 3).
 
-The following were not run: the Verilog-A model's bench (model_noise,
-model_gain), which stands in signoff/pending.
 felpre_feedback, felpre_pseudores and felpre_bias are not drawn, so their
 figures are from the schematic with estimated wire loads, and the antenna
-and density rules were not run on the core.
+and density rules were not run on the core. The crossings of section 3 of
+felpre at the range crossings were run before the core was drawn and were
+not repeated on the extraction.
+
+11.1 Open findings
+~~~~~~~~~~~~~~~~~~
+
+The rows above are met, but for the supply rejection stretch row. The table
+below gives that row and what else the runs found that no row judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 70
+
+   * - Finding
+     - Description
+   * - psrr_stretch
+     - The 60 dB stretch row is missed in 10 of 100 mismatch runs, at worst
+       56.4 dB at ss_cold in the 4 pF range. Three attempts
+       (doc/attempts/psrr_stretch_1.rst to _3) place the path in the CMFB's
+       tail and steering mirrors, and the larger mirrors that reach 60 dB
+       cost the common-mode phase margin. It stands in signoff/pending.
+   * - input_guard
+     - One psrr sample (ss_hot, 4 pF range, sample 10) puts the input
+       19.8 mV from vcm against the 20 mV guard of the operating-point
+       benches, since the DC path's feed was lengthened to eight devices for
+       noise.
+   * - ota_gain
+     - The open-loop gain was 61 dB at mid swing and 46 dB at a 0.3 V
+       output at ss_hot on the first cut of the OTA (design-time runs, not
+       repeated), under the 70 dB of the gain-error budget. The gain rows
+       hold at 0.62% worst.
+   * - well_diodes
+     - The DC path's 36 x 18 um isolated pwells are estimated until
+       felpre_pseudores is drawn, and use a copy of the kit's pw2dn model
+       without its series resistance.
+   * - feedback_mim
+     - The feedback MIMs are 31.47 um squares, beyond the 30 um that the
+       kit's generator draws, so they must become repeated units when
+       felpre_feedback is drawn.
+   * - cm_settling
+     - The CMFB's lag-lead load adds a doublet near 200 kHz and a
+       common-mode settling of about 1 us, seen in the power-up run only.
+   * - model_dc_peak
+     - The DC path's noise current peaks near 400 kHz at tt, which the
+       model's single lag misses by up to 3 dB of that path's share.
+   * - model_4p_level
+     - The model's noise in the 4 pF range reads up to 0.4 dB over the
+       transistors (ss_hot), since the model bench sets the inputs' level
+       with the 2 pF range's switch leakage.

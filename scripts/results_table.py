@@ -35,6 +35,13 @@ def spec_rows():
     return [(row["name"], row["figure"].split(".")[0]) for path in CONFIGS for row in tomllib.loads(path.read_text()).get("spec", [])]
 
 
+# Rows whose figure comes from no transistor netlist, or from the model
+ROW_VIEWS = {"model_noise": "model against extracted core", "model_gain": "model against extracted core",
+             "model_noise_own": "model", "logic_bench": "RTL and model", "logic_reset": "RTL",
+             "flow_violations": "RTL through the flow", "flow_setup": "RTL through the flow",
+             "flow_hold": "RTL through the flow"}
+
+
 def core_view(bench):
     """'extracted' where the bench's deck simulates felpre_core, whose layout is listed; else 'schematic'."""
     decks = {entry["name"]: entry.get("deck") for path in CONFIGS for entry in tomllib.loads(path.read_text()).get("bench", [])}
@@ -71,7 +78,7 @@ def readme_table(run):
         typical_text = (f"{numbers[0]:.4g} to {numbers[-1]:.4g}" if len(numbers) > 2
                         else " / ".join(f"{value:.4g}" for value in numbers) or "-")
         worst_text = f"{float(worst):.4g}" if worst else "-"
-        print(f"| {name} | {limit} {unit} | {typical_text} | {worst_text} | {where or '-'} | {status} | {bench} | {core_view(bench)} |")
+        print(f"| {name} | {limit} {unit} | {typical_text} | {worst_text} | {where or '-'} | {status} | {bench} | {ROW_VIEWS.get(name) or core_view(bench)} |")
 
 
 SIDE = {"noise": ["vno_cm_nv", "r_dc_gohm", "tail_margin_mv", "in_dc_err_mv"],
@@ -342,7 +349,7 @@ class Run:
                 summary = summarize(group)
                 result.append({"row": name, "summary": summary, "limit": limit, "unit": entries[0][2],
                                "parameter": parameter_text(row.get("about", name), parameters, summary["corners"], summary["samples"]),
-                               "netlist": netlist_of(self.spec, row["bench"], [where for where, _ in group]),
+                               "netlist": ROW_VIEWS.get(name) or netlist_of(self.spec, row["bench"], [where for where, _ in group]),
                                "run": self.name})
         return result
 

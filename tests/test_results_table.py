@@ -236,3 +236,17 @@ def test_rewrite_without_markers_fails(tmp_path):
     with pytest.raises(TableError, match="exactly one pair"):
         table.rewrite(path, {"characteristics": ["new line"]})
     assert path.read_text() == "Intro.\n\n.. characteristics begin\n\nold\n"
+
+
+# -----------------------------------------------------------------------------
+#  Views of rows with no transistor netlist
+# -----------------------------------------------------------------------------
+
+def test_every_model_logic_and_flow_row_has_its_view():
+    rows = dict(table.spec_rows())
+    for name, bench in rows.items():
+        if bench in ("model", "logic", "flow"):
+            assert name in table.ROW_VIEWS, name
+    assert set(table.ROW_VIEWS) <= set(rows)
+    assert table.ROW_VIEWS["model_noise_own"] == "model"
+    assert table.ROW_VIEWS["logic_bench"] == "RTL and model"

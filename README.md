@@ -25,7 +25,7 @@ The inp feedback network closes on outn and the inn network on outp, so v(outp, 
 
 ## Results
 
-Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/run` on a clean clone (1638 s of wall time and 156 CPU-minutes on 8 cores, both planted faults caught, 61 tests passed), at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). The Core column says whether the bench simulates the drawn core's extraction (felpre_core with its capacitance) or only schematics. The feedback networks, DC paths and bias block are schematics with estimated wire loads in every bench, which is why signoff's status reads "on the schematic". No figure is from a model. The verdict of that run is SIGNOFF OPEN: every binding row built is met, and the rows not measured stand in signoff/pending with the parts not built yet. The supply rejection stretch row (60 dB) is missed at 56.4 dB in one mismatch sample, and a stretch row gates nothing. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the deck under bench/ that made each figure, and the rectify row is the design's own.
+Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/run` on a clean clone (1747 s of wall time and 160 CPU-minutes on 8 cores, all four planted faults caught, 144 tests passed), at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). The Core column says what each figure was simulated on: the drawn core's extraction (felpre_core with its capacitance), schematics only, the Verilog-A model, or the RTL. The feedback networks, DC paths and bias block are schematics with estimated wire loads in every transistor bench, which is why signoff's status reads "on the schematic". The verdict of that run is SIGNOFF PASS on felpre and on felpre_core. The supply rejection stretch row (60 dB) is missed at 56.4 dB in 10 of its 100 mismatch runs after three recorded attempts (doc/attempts), and a stretch row gates nothing. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the bench that made each figure, and the rectify and model_noise_own rows are the design's own.
 
 | Row | Limit | Typical (tt) | Worst | Where | Status | Bench | Core |
 |---|---|---|---|---|---|---|---|
@@ -46,14 +46,15 @@ Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/ru
 | function_tt | at most 2 % | 0.3863 | 0.3863 | tt | met on the schematic | function | extracted core |
 | function | at most 2 % | 0.3863 | 0.8238 | ff_hot | met on the schematic | function | extracted core |
 | vocm | at most 20 mV | 0.3389 | 2.773 | ss_hot | met on the schematic | function | extracted core |
-| model_noise | at most 1 dB | - | - | - | not measured | model | - |
-| model_gain | at most 1 dB | - | - | - | not measured | model | - |
-| logic_bench | at most 0 errors | - | - | - | not measured | logic | - |
-| logic_reset | at most 0 outputs | - | - | - | not measured | logic | - |
-| flow_violations | at most 0 violations | - | - | - | not measured | flow | - |
-| flow_setup | at least 0 ns | - | - | - | not measured | flow | - |
-| flow_hold | at least 0 ns | - | - | - | not measured | flow | - |
+| model_noise | at most 1 dB | 0.06432 | 0.07543 | ss_hot | met on the schematic | model | model against extracted core |
+| model_gain | at most 1 dB | 0.01031 | 0.02661 | ff_cold | met on the schematic | model | model against extracted core |
+| logic_bench | at most 0 errors | 0 | 0 | tt | met | logic | RTL and model |
+| logic_reset | at most 0 outputs | 0 | 0 | tt | met | logic | RTL |
+| flow_violations | at most 0 violations | 0 | 0 | tt | met | flow | RTL through the flow |
+| flow_setup | at least 0 ns | 77.22 | 77.22 | tt | met | flow | RTL through the flow |
+| flow_hold | at least 0 ns | 0.1575 | 0.1575 | tt | met | flow | RTL through the flow |
 | rectify | at most 50 mV | 1.402 to 18.06 | 25.15 | ff_cold sample 5 | met on the schematic | rectify | schematic |
+| model_noise_own | at most 70 nV/rtHz | 39.95 | 52.68 | ff_hot | met on the schematic | model | model |
 
 ## Use
 
@@ -83,6 +84,6 @@ felpre_core is 351.4 x 245.0 um (86100 um2, `signoff run signoff/felpre_core.tom
 | doc/design_review.rst | faults found in the plan and the runs that cover them |
 | doc/failures.rst | design failures met and their fixes |
 | doc/crossings.rst | block benches at the crossings of the supply, temperature and process ranges |
-| doc/attempts/ | recorded attempts at the DC path's noise |
+| doc/attempts/ | recorded attempts at the DC path's noise and at the supply rejection stretch row |
 | doc/records/ | model runs too long for CI (`make records`) |
-| signoff/pending | rows and parts not met or not built yet, with their reasons |
+| signoff/pending | rows not met, with their reasons |
