@@ -38,7 +38,10 @@ cpp   inp 0   0.5p
 cpn   inn 0   0.5p
 
 * chip clock, reset and range request
-vclk  clk_a   0  pulse(0 {vdd} 0 1n 1n 49n 100n)
+* The clock reaches only the RTL, through the bridge. Its 10 ns edges keep the
+* solver from resolving 4600 fast ramps that no analog block sees, which cut
+* the run by about a quarter with the same figures.
+vclk  clk_a   0  pulse(0 {vdd} 0 10n 10n 40n 100n)
 vrstn rst_n_a 0  pwl(0 0 12.013u 0 12.015u {vdd})
 vrng  range_a 0  pwl(0 0 {request} 0 {request+2n} {vdd})
 

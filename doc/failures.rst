@@ -210,3 +210,12 @@ the README.
     The flow reader looked for 5_route.json, which the flow writes as
     5_2_route.json. Fix: the right name, and a missing metrics file fails
     the bench.
+
+32. CI over its 30 minutes
+    A clean-clone CI run took 1913 s, since the function bench ran about
+    16 minutes a corner and started only after the psrr bench's hundred
+    runs. Its clock's 1 ns edges, which reach only the RTL, set most of the
+    solver's time points. Fix: 10 ns edges, which gave the same figures at
+    tt and ff_hot (0.3863% and 0.8240%) in about three quarters of the time.
+    A clock made in the event domain was faster still, but Icarus stopped
+    with a time reversal when the solver rejected a step.
