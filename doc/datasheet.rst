@@ -412,7 +412,7 @@ are:
      - Whole circuit with its logic from power-up: carrier amplitude error in both ranges
      - 0.2554 (ss_cold)
      - 0.3863
-     - 0.8238 (ff_hot)
+     - 0.824 (ff_hot)
      - at most 2
      - %
      - extracted core

@@ -25,7 +25,7 @@ The inp feedback network closes on outn and the inn network on outp, so v(outp, 
 
 ## Results
 
-Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/run` on a clean clone (1747 s of wall time and 160 CPU-minutes on 8 cores, all four planted faults caught, 144 tests passed), at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). The Core column says what each figure was simulated on: the drawn core's extraction (felpre_core with its capacitance), schematics only, the Verilog-A model, or the RTL. The feedback networks, DC paths and bias block are schematics with estimated wire loads in every transistor bench, which is why signoff's status reads "on the schematic". The verdict of that run is SIGNOFF PASS on felpre and on felpre_core. The supply rejection stretch row (60 dB) is missed at 56.4 dB in 10 of its 100 mismatch runs after three recorded attempts (doc/attempts), and a stretch row gates nothing. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the bench that made each figure, and the rectify and model_noise_own rows are the design's own.
+Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/run` on a clean clone (1652 s of wall time and 154 CPU-minutes on 8 cores, all four planted faults caught, 145 tests passed), at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). The Core column says what each figure was simulated on: the drawn core's extraction (felpre_core with its capacitance), schematics only, the Verilog-A model, or the RTL. The feedback networks, DC paths and bias block are schematics with estimated wire loads in every transistor bench, which is why signoff's status reads "on the schematic". The verdict of that run is SIGNOFF PASS on felpre and on felpre_core. The supply rejection stretch row (60 dB) is missed at 56.4 dB in 10 of its 100 mismatch runs after three recorded attempts (doc/attempts), and a stretch row gates nothing. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the bench that made each figure, and the rectify and model_noise_own rows are the design's own.
 
 | Row | Limit | Typical (tt) | Worst | Where | Status | Bench | Core |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/ru
 | idd | at most 1.2 mA | 0.7424 | 0.7424 | tt | met on the schematic | idd | extracted core |
 | startup | at most 20 us | 0 / 0.6065 | 0.7789 | ss_cold ramp_us=1 | met on the schematic | startup | extracted core |
 | function_tt | at most 2 % | 0.3863 | 0.3863 | tt | met on the schematic | function | extracted core |
-| function | at most 2 % | 0.3863 | 0.8238 | ff_hot | met on the schematic | function | extracted core |
+| function | at most 2 % | 0.3863 | 0.824 | ff_hot | met on the schematic | function | extracted core |
 | vocm | at most 20 mV | 0.3389 | 2.773 | ss_hot | met on the schematic | function | extracted core |
 | model_noise | at most 1 dB | 0.06432 | 0.07543 | ss_hot | met on the schematic | model | model against extracted core |
 | model_gain | at most 1 dB | 0.01031 | 0.02661 | ff_cold | met on the schematic | model | model against extracted core |
