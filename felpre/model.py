@@ -222,6 +222,20 @@ wrdata fb_self.txt self2
 .end
 """
 
+# Sensor network and loads of bench/closed_loop.inc, shared by the model decks
+SENSOR = """\
+rsp   sp_src sp 1k
+rsn   sn_src sn 1k
+csp   sp  inp 1p
+csn   sn  inn 1p
+cpp   inp 0   0.5p
+cpn   inn 0   0.5p
+"""
+LOADS = """\
+clp   outp 0 2p
+cln   outn 0 2p
+"""
+
 # The closed-loop bench of bench/closed_loop.inc, with either device under test.
 CLOSED_LOOP = """\
 * felpre model: closed loop, {name}
@@ -239,18 +253,10 @@ vrst     rst_fb  0  0
 * sensor drive, 1 V differential
 vsp   sp_src 0  dc 0.7 ac 0.5
 vsn   sn_src 0  dc 0.7 ac 0.5 180
-rsp   sp_src sp 1k
-rsn   sn_src sn 1k
-csp   sp  inp 1p
-csn   sn  inn 1p
-cpp   inp 0   0.5p
-cpn   inn 0   0.5p
-
+{sensor}
 * device under test and loads
 {dut}
-clp   outp 0 2p
-cln   outn 0 2p
-
+{loads}
 .control
 {load}
 set wr_singlescale
@@ -564,7 +570,7 @@ def closed_loop(folder, header, netlist, vdd, name, dut, includes="", load=""):
     """Gain and output noise at 27 kHz in both ranges, and their curves in the folder."""
     ranges = "\n".join(RANGE.format(name=name, range=label, level=f"{level * vdd:g}") for label, level in RANGES)
     text = CLOSED_LOOP.format(name=name, header=header, netlist=netlist, includes=includes, dut=dut, load=load, vdd=vdd,
-                              ranges=ranges)
+                              ranges=ranges, sensor=SENSOR, loads=LOADS)
     outputs = [f"{name}_{kind}_{label}.txt" for kind in ("gain", "gain27", "noise", "noise27") for label, _ in RANGES]
     log = simulate(folder, name, text, outputs)
     figures = {}

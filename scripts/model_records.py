@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from felpre import measure  # noqa: E402
-from felpre.model import SPICE_INIT, errors, instance_line  # noqa: E402
+from felpre.model import LOADS, SENSOR, SPICE_INIT, errors, instance_line  # noqa: E402
 
 RUN = ROOT / "build/signoff/felpre.sim.model/spec/model/tt"
 RECORDS = ROOT / "doc/records"
@@ -51,16 +51,8 @@ vsel     sel_4p  0  {sel}
 vrst     rst_fb  0  {rst}
 vsp   sp_src 0  dc 0.7 ac 0.5     sin(0.7 {amplitude} 27k 0 0 0)
 vsn   sn_src 0  dc 0.7 ac 0.5 180 sin(0.7 {amplitude} 27k 0 0 180)
-rsp   sp_src sp 1k
-rsn   sn_src sn 1k
-csp   sp  inp 1p
-csn   sn  inn 1p
-cpp   inp 0   0.5p
-cpn   inn 0   0.5p
-{dut}
-clp   outp 0 2p
-cln   outn 0 2p
-
+{sensor}{dut}
+{loads}
 .control
 pre_osdi {compiled}
 set wr_singlescale
@@ -130,7 +122,7 @@ def noise_records(folder, dut):
     spectra = {}
     for label, sel in (("2p", 0), ("4p", VDD)):
         name = f"noise_{label}.txt"
-        simulate(folder, f"noise_{label}", BENCH.format(vdd=VDD, sel=sel, rst=0, amplitude=0, dut=dut, compiled=COMPILED,
+        simulate(folder, f"noise_{label}", BENCH.format(sensor=SENSOR, loads=LOADS, vdd=VDD, sel=sel, rst=0, amplitude=0, dut=dut, compiled=COMPILED,
                                                           analyses=NOISE.format(name=name)))
         table = measure.read_table(folder / name)
         spectra[label] = (np.real(measure.column(table, "frequency")), np.asarray(measure.column(table, "onoise_spectrum"), float))
@@ -142,7 +134,7 @@ def noise_records(folder, dut):
 def toggle_records(folder, dut, values):
     reset, select = control_waveforms()
     analyses = f"tran 50n {STOP:g} 0 50n\nlet vout = v(outp)-v(outn)\nlet vsrc = v(sp_src)-v(sn_src)\nwrdata toggle.txt vout vsrc v(rst_fb) v(sel_4p)\n"
-    simulate(folder, "toggle", BENCH.format(vdd=VDD, sel=select, rst=reset, amplitude=SOURCE, dut=dut, compiled=COMPILED, analyses=analyses))
+    simulate(folder, "toggle", BENCH.format(sensor=SENSOR, loads=LOADS, vdd=VDD, sel=select, rst=reset, amplitude=SOURCE, dut=dut, compiled=COMPILED, analyses=analyses))
     table = measure.read_table(folder / "toggle.txt")
     time = measure.column(table, "time")
     starts = [WINDOW] + [change + WINDOW / 2 for change in changes()]
