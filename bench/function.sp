@@ -69,8 +69,8 @@ cln   outn 0 2p
 vcf2in   cf2in  0  dc 0.7
 vcf4in   cf4in  0  dc 0.7
 vcfout   cfout  0  dc 0.7 sin(0.7 0.2 27k)
-xcf2     vdd 0 cf2in cfout 0   0  felpre_feedback
-xcf4     vdd 0 cf4in cfout vdd 0  felpre_feedback
+xcf2     vdd 0 cf2in cfout cf2in 0   0  felpre_feedback
+xcf4     vdd 0 cf4in cfout cf4in vdd 0  felpre_feedback
 
 .control
 save outp outn sp_src sn_src rst_fb sel_4p ready cfout cf2in cf4in vcf2in#branch vcf4in#branch

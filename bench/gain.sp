@@ -10,7 +10,7 @@
 * A copy of one feedback network, input held at 0.7 V, output swung as the real one.
 vcfin   cfin  0  dc 0.7
 vcfout  cfout 0  dc 0.7 sin(0.7 0.2 27k)
-xcf     vdd 0 cfin cfout sel_4p 0  felpre_feedback
+xcf     vdd 0 cfin cfout cfin sel_4p 0  felpre_feedback
 
 * NMOS cascode probes
 * One finger of xncasp or xncasn, driven by copies of the cascode's gate,

@@ -25,7 +25,7 @@ cpp   inp 0   0.5p
 cpn   inn 0   0.5p
 
 * whole circuit, its core outputs apart from the nets they drive
-xdut  vdd 0 inp inn drvp drvn loadp loadn vcm sel_4p rst_fb  felpre_open
+xdut  vdd 0 inp inn drvp drvn loadp loadn vboot vboot vcm sel_4p rst_fb  felpre_open
 clp   loadp 0 2p
 cln   loadn 0 2p
 

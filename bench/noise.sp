@@ -10,8 +10,8 @@
 * reads its small-signal resistance.
 vprin   prin  0  dc 0.7 ac 1
 vprout  prout 0  dc 0.7
-xprbias vdd 0 prbp prbpc prbn prbnc prvbpr  felpre_bias
-xprobe  vdd 0 prin prout prvbpr  felpre_pseudores
+xprbias vdd 0 vcm prbp prbpc prbn prbnc prvbpr prboot prboot  felpre_bias
+xprobe  vdd 0 prin prout prboot prvbpr 0  felpre_pseudores
 * the core's bias diodes on the probe's bias block
 xprdp   prbp  prbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 xprdpc  prbpc prbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16

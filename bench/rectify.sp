@@ -10,7 +10,8 @@
 * supply and bias
 vsupply vdd 0 {vdd}
 vss vss 0 0
-xbias vdd vss ibp ibpc ibn ibnc vbpr felpre_bias
+vcmref vcm 0 {vcm}
+xbias vdd vss vcm ibp ibpc ibn ibnc vbpr vboot vboot felpre_bias
 
 * core-side diodes on the bias pins
 xload_ibp  ibp  ibp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3
@@ -23,7 +24,7 @@ xload_ibnc ibnc ibnc vss vss sky130_fd_pr__nfet_01v8     w=24 l=4
 + ad=6.96 as=6.96 pd=49.16  ps=49.16
 
 * element under test
-xdut vdd vss in out vbpr felpre_pseudores
+xdut vdd vss in out vboot vbpr vss felpre_pseudores
 
 * input held at vin
 vin hold 0 dc 0.7

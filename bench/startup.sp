@@ -19,7 +19,7 @@ rinp     inp      vcm  1meg
 rinn     inn      vcm  1meg
 
 * bias and core
-xbias  vdd 0 ibp_bias ibpc ibn ibnc vbpr               felpre_bias
+xbias  vdd 0 vcm ibp_bias ibpc ibn ibnc vbpr vboot vboot  felpre_bias
 vibp   ibp_core ibp_bias  0
 xcore  vdd 0 inp inn outp outn outp outn vcm ibp_core ibpc ibn ibnc  felpre_core
 clp    outp  0  2p

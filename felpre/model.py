@@ -45,7 +45,7 @@ CORE = """\
 vsupply  vdd  0     dc {{vdd}} ac 0
 vbiassup vdd  vddb  0
 vref     vcm  0     dc 0.7 ac 0
-xbias    vddb 0 ibp ibpc ibn ibnc vbpr  felpre_bias
+xbias    vddb 0 vcm ibp ibpc ibn ibnc vbpr vboot vboot  felpre_bias
 xcore    vdd 0 inp inn outp outn outp outn vcm ibp ibpc ibn ibnc  felpre_core
 
 * loop closed at DC
@@ -116,15 +116,16 @@ DC_PATH = """\
 * supply and bias
 vsupply vdd  0     dc {{vdd}}
 vprsup  vdd  vddr  0
-xbias   vdd 0 ibp ibpc ibn ibnc vbpr  felpre_bias
+vref    vcm  0     dc 0.7
+xbias   vdd 0 vcm ibp ibpc ibn ibnc vbpr vboot vboot  felpre_bias
 xdp   ibp  ibp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 xdpc  ibpc ibpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 xdn   ibn  ibn  0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xdnc  ibnc ibnc 0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
 * both DC paths
-xprp  vddr 0 inp outn vbpr  felpre_pseudores
-xprn  vddr 0 inn outp vbpr  felpre_pseudores
+xprp  vddr 0 inp outn vboot vbpr 0  felpre_pseudores
+xprn  vddr 0 inn outp vboot vbpr 0  felpre_pseudores
 vinp  inp  0  dc 0.7 ac 0
 vinn  inn  0  dc 0.7 ac 0
 voutp outp 0  dc {output_level} ac 0
@@ -135,15 +136,15 @@ hip   sensep 0  vinp 1
 hin   sensen 0  vinn 1
 
 * input level
-xbiasl  vdd 0 ibpl ibpcl ibnl ibncl vbprl  felpre_bias
+xbiasl  vdd 0 vcm ibpl ibpcl ibnl ibncl vbprl vbootl vbootl  felpre_bias
 xdpl   ibpl  ibpl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 xdpcl  ibpcl ibpcl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 xdnl   ibnl  ibnl  0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xdncl  ibncl ibncl 0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xprpl  vdd 0 inpl outnl vbprl  felpre_pseudores
-xprnl  vdd 0 innl outpl vbprl  felpre_pseudores
-xfbpl  vdd 0 inpl outnl 0 0  felpre_feedback
-xfbnl  vdd 0 innl outpl 0 0  felpre_feedback
+xprpl  vdd 0 inpl outnl vbootl vbprl 0  felpre_pseudores
+xprnl  vdd 0 innl outpl vbootl vbprl 0  felpre_pseudores
+xfbpl  vdd 0 inpl outnl vbootl 0 0  felpre_feedback
+xfbnl  vdd 0 innl outpl vbootl 0 0  felpre_feedback
 voutpl outpl 0  dc {output_level}
 voutnl outnl 0  dc {output_level}
 
@@ -190,9 +191,9 @@ FEEDBACK = """\
 
 vsupply vdd 0  dc {{vdd}}
 vhigh   on  0  dc {{vdd}}
-x2  vdd 0 in2 out2 0  0   felpre_feedback
-x4  vdd 0 in4 out4 on 0   felpre_feedback
-xr  vdd 0 inr outr 0  on  felpre_feedback
+x2  vdd 0 in2 out2 in2 0  0   felpre_feedback
+x4  vdd 0 in4 out4 in4 on 0   felpre_feedback
+xr  vdd 0 inr outr inr 0  on  felpre_feedback
 vin2  in2  0  dc 0.7 ac 0
 vin4  in4  0  dc 0.7 ac 0
 vinr  inr  0  dc 0.7 ac 0

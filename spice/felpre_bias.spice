@@ -2,7 +2,7 @@
 *  felpre_bias.spice      constant-gm reference with start-up and mirrors
 * ==========================================================================
 
-.subckt felpre_bias vdd vss ibp ibpc ibn ibnc vbpr
+.subckt felpre_bias vdd vss vcm ibp ibpc ibn ibnc vbpr vboot vbsense
 
 * --------------------------------------------------------------------------
 *  Beta-multiplier core, 5 uA per branch
@@ -133,6 +133,13 @@ xdiode_pr4 vbpr  vbpr  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=2
 + ad=2.9  as=2.9  pd=21.16  ps=21.16
 xdiode_pr5 vbpr  vbpr  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=2
 + ad=2.9  as=2.9  pd=21.16  ps=21.16
+
+* --------------------------------------------------------------------------
+*  vboot buffer
+* --------------------------------------------------------------------------
+
+* TEMPORARY STUB, replaced by the transistor buffer before this lands
+evboot_stub  vboot  vss  vcm  vss  1
 
 * --------------------------------------------------------------------------
 *  Wire loads

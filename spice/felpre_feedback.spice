@@ -2,7 +2,7 @@
 *  felpre_feedback.spice      switched feedback capacitors and reset, one side
 * ==========================================================================
 
-.subckt felpre_feedback vdd vss in out sel_4p rst_fb
+.subckt felpre_feedback vdd vss in out vboot sel_4p rst_fb
 
 * feedback capacitors
 xcf1 in  out sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -2,7 +2,7 @@
 *  felpre_pseudores.spice     bias-controlled symmetric NMOS pseudo-resistor
 * ==========================================================================
 
-.subckt felpre_pseudores vdd vss in out vbpr
+.subckt felpre_pseudores vdd vss in out vboot vbpr rst_fb
 
 * --------------------------------------------------------------------------
 *  Well junction
