@@ -96,6 +96,31 @@ def report_slacks(text):
     return [float(value) for value in values]
 
 
+def corner_slacks(parts, corner):
+    """Least setup and hold slack of one corner, from its own sections of the final report.
+
+    Every path in a corner's section must carry that corner's label and a slack line,
+    so a section that is missing, relabelled or cut short fails.
+    """
+    found = {}
+    for delay, kind in (("max", "setup"), ("min", "hold")):
+        title = f"finish {corner} report_checks -path_delay {delay}"
+        if title not in parts:
+            raise FlowError(f"6_finish.rpt has no {kind} section for the {corner} corner")
+        body = parts[title]
+        labels = re.findall(r"(?m)^Corner: (\S*)\s*$", body)
+        paths = len(re.findall(r"(?m)^Startpoint:", body))
+        slacks = report_slacks(body)
+        if not paths:
+            raise FlowError(f"6_finish.rpt times no {kind} path at the {corner} corner")
+        if len(labels) != paths or any(label != corner for label in labels):
+            raise FlowError(f"6_finish.rpt labels the {corner} corner's {kind} paths {sorted(set(labels))}")
+        if len(slacks) != paths:
+            raise FlowError(f"6_finish.rpt gives {len(slacks)} slacks for {paths} {kind} paths at the {corner} corner")
+        found[kind] = min(slacks)
+    return found
+
+
 # -----------------------------------------------------------------------------
 #  Figures
 # -----------------------------------------------------------------------------
@@ -123,22 +148,19 @@ def figures(work):
         report = path.read_text()
     except OSError as error:
         raise FlowError(f"cannot read {path}: {error.strerror}") from None
-    for corner in CORNERS:
-        if not re.search(rf"(?m)^Corner: {corner}\s*$", report):
-            raise FlowError(f"6_finish.rpt times no path at the {corner} corner")
     parts = sections(report)
     worst = re.search(r"(?m)^worst slack max (-?\d+(?:\.\d+)?)\s*$", parts.get("finish report_worst_slack", ""))
     if not worst:
         raise FlowError("6_finish.rpt has no worst setup slack")
     if abs(float(worst.group(1)) - setup) > REPORT_RESOLUTION_NS:
         raise FlowError(f"6_finish.rpt gives a worst setup slack of {worst.group(1)} ns and the metric {setup:g} ns")
-    holds = report_slacks(parts.get("finish report_checks -path_delay min", ""))
-    if not holds:
-        raise FlowError("6_finish.rpt has no hold path")
-    if abs(min(holds) - hold) > REPORT_RESOLUTION_NS:
-        raise FlowError(f"6_finish.rpt gives a worst hold slack of {min(holds):g} ns and the metric {hold:g} ns")
+    corners = {corner: corner_slacks(parts, corner) for corner in CORNERS}
+    for kind, value in (("setup", setup), ("hold", hold)):
+        least = min(corners[corner][kind] for corner in CORNERS)
+        if abs(least - value) > REPORT_RESOLUTION_NS:
+            raise FlowError(f"6_finish.rpt gives a worst {kind} slack of {least:g} ns over the corners and the metric {value:g} ns")
 
-    return {"violations": total, "setup_slack_ns": setup, "hold_slack_ns": hold}
+    return {"violations": total, "setup_slack_ns": setup, "hold_slack_ns": hold, "corners": corners}
 
 
 def main(arguments):
@@ -150,6 +172,8 @@ def main(arguments):
     except FlowError as error:
         print(f"# flow: {error}")
         return 1
+    for corner, slacks in values["corners"].items():
+        print(f"# flow: {corner} corner, setup slack {slacks['setup']:.2f} ns, hold slack {slacks['hold']:.2f} ns")
     print(f"violations = {values['violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")

@@ -15,6 +15,9 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# setup and hold paths of each corner, in the final report
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl
+
 # floorplan
 export DIE_AREA        = 0 0 80 80
 export CORE_AREA       = 10 10 70 70
