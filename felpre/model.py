@@ -22,6 +22,7 @@ from . import measure
 from .measure import MeasureError
 
 CARRIER = 27e3
+GUARD_MV = 20.0
 BOLTZMANN = 1.380649e-23
 NGSPICE_MINUTES = 10
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -502,6 +503,17 @@ def feedback(frequency, cross_2p, cross_4p, cross_reset, out_2p, self_2p, carrie
 #  Figures
 # -----------------------------------------------------------------------------
 
+def input_guard(errors_mv):
+    """The worst input DC error of the transistors' operating points, at most 20 mV (review R5)."""
+    errors_mv = list(errors_mv)
+    if not errors_mv:
+        raise MeasureError("no input DC error was printed")
+    worst = max(errors_mv, key=lambda value: value if math.isfinite(value) else math.inf)
+    if not worst <= GUARD_MV:
+        raise MeasureError(f"the input DC error is {worst:g} mV, over {GUARD_MV:g} mV")
+    return worst
+
+
 def delta_db(model, transistors):
     """|20 log10(model / transistors)| of two magnitudes."""
     if not (model > 0 and transistors > 0) or not (math.isfinite(model) and math.isfinite(transistors)):
@@ -580,7 +592,7 @@ def closed_loop(folder, header, netlist, vdd, name, dut, includes="", load=""):
         noise = measure.read_table(folder / f"{name}_noise27_{label}.txt")
         figures[f"gain_{label}"] = abs(value_at(measure.column(gain, "frequency"), measure.column(gain, "vout"), CARRIER))
         figures[f"noise_{label}_nv"] = abs(value_at(measure.column(noise, "frequency"), measure.column(noise, "onoise_spectrum"), CARRIER)) * 1e9
-    figures["in_dc_err_mv"] = max(printed_all(log, "in_dc_err_mv"))
+    figures["in_dc_errors_mv"] = printed_all(log, "in_dc_err_mv")
     return figures
 
 
@@ -606,6 +618,7 @@ def run():
     transistors = closed_loop(folder, header, netlist, vdd, "transistors",
                               "xdut  vdd 0 inp inn outp outn vcm sel_4p rst_fb  felpre",
                               includes=f".include {root / 'spice' / 'felpre.spice'}")
+    guard = input_guard(transistors["in_dc_errors_mv"])
     model = closed_loop(folder, header, netlist, vdd, "model", instance_line(values), load=f"pre_osdi {compiled}")
 
     return {"noise_delta_db": delta_db(model["noise_2p_nv"], transistors["noise_2p_nv"]),
@@ -614,7 +627,7 @@ def run():
             "model_gain_2p": model["gain_2p"], "model_gain_4p": model["gain_4p"],
             "transistor_noise_nv": transistors["noise_2p_nv"], "transistor_noise_4p_nv": transistors["noise_4p_nv"],
             "transistor_gain_2p": transistors["gain_2p"], "transistor_gain_4p": transistors["gain_4p"],
-            "transistor_in_dc_err_mv": transistors["in_dc_err_mv"],
+            "transistor_in_dc_err_mv": guard,
             "gm_ms": values["gm"] * 1e3, "r_dc_gohm": 1e-9 / values["gdc"]}
 
 

@@ -267,3 +267,24 @@ def test_table_refuses_a_missing_file(tmp_path):
         measure.read_table(tmp_path / "absent.txt")
     with pytest.raises(MeasureError):
         measure.column({"time": np.zeros(3)}, "vout")
+
+
+# -----------------------------------------------------------------------------
+#  Release phase
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("eighths, expected", [(1, 45.0), (-1, -45.0), (3, 135.0), (0, 0.0)])
+def test_phase_from_peak_is_positive_after_the_peak(eighths, expected):
+    # A swapped sign in phase_from_peak turns +45 into -45 and fails here.
+    peak = 1.3 / CARRIER
+    time = np.linspace(0, 4 / CARRIER, 4001)
+    value = 0.7 + 0.4 * np.cos(2 * math.pi * CARRIER * (time - peak))
+    at = peak + eighths / (8 * CARRIER)
+    assert measure.phase_from_peak(time, value, CARRIER, 2, at) == pytest.approx(expected, abs=0.1)
+
+
+def test_phase_from_peak_of_a_release_a_period_later_is_the_same():
+    peak = 0.4 / CARRIER
+    time = np.linspace(0, 4 / CARRIER, 4001)
+    value = np.cos(2 * math.pi * CARRIER * (time - peak))
+    assert measure.phase_from_peak(time, value, CARRIER, 2, peak + 2.125 / CARRIER) == pytest.approx(45.0, abs=0.1)

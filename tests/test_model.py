@@ -219,3 +219,26 @@ def test_run_needs_the_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         model.run()
+
+
+# -----------------------------------------------------------------------------
+#  Input guard
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors", [[1.5, 19.82], [19.82, 1.5]])
+def test_input_guard_takes_the_worse_range(errors):
+    assert model.input_guard(errors) == 19.82
+
+
+@pytest.mark.parametrize("errors", [[1.5, 20.5], [20.5, 1.5], [1.5, math.nan], []])
+def test_input_guard_refuses_an_error_over_20_mv_or_none(errors):
+    with pytest.raises(MeasureError):
+        model.input_guard(errors)
+
+
+def test_model_bench_prints_nothing_past_the_input_guard(monkeypatch, capsys):
+    def over_the_guard():
+        return {"transistor_in_dc_err_mv": model.input_guard([3.0, 21.0])}
+    monkeypatch.setattr(model, "run", over_the_guard)
+    assert model.main() == 1
+    assert not [line for line in capsys.readouterr().out.splitlines() if " = " in line]

@@ -262,3 +262,123 @@ def test_core_loop_fails_without_its_table(tmp_path, monkeypatch, capsys):
     code, figures = run(monkeypatch, tmp_path, "core_loop", capsys)
     assert code == 1
     assert figures["pm_deg"] == "failed"
+
+
+# -----------------------------------------------------------------------------
+#  Supply current, supply rejection and the three loops
+# -----------------------------------------------------------------------------
+
+def test_idd_is_the_mean_supply_current(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 3 / CARRIER, 3001)
+    current = -0.7424e-3 - 0.05e-3 * np.sin(2 * math.pi * CARRIER * time) + np.where(time < 1 / CARRIER, -1e-3, 0)
+    write_table(tmp_path / "idd.txt", {"time": time, "isup": current})
+    code, figures = run(monkeypatch, tmp_path, "idd", capsys)
+    assert code == 0
+    assert float(figures["idd_ma"]) == pytest.approx(0.7424, rel=1e-4)
+
+
+def test_idd_keeps_the_sign_of_the_supply_current(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 2 / CARRIER, 2001)
+    write_table(tmp_path / "idd.txt", {"time": time, "isup": 0.7424e-3 + 0 * time})
+    code, figures = run(monkeypatch, tmp_path, "idd", capsys)
+    assert float(figures["idd_ma"]) == pytest.approx(-0.7424, rel=1e-4)
+
+
+def test_idd_fails_without_its_table(tmp_path, monkeypatch, capsys):
+    code, figures = run(monkeypatch, tmp_path, "idd", capsys)
+    assert code == 1
+    assert figures["idd_ma"] == "failed"
+
+
+def psrr_folder(folder, signal, supply, guard_mv=1.5):
+    frequency = np.logspace(3, 6, 31)
+    write_table(folder / "psrr.txt", {"frequency": frequency, "vsig": signal * (1 + 0 * frequency),
+                                      "vsup": supply * (1 + frequency / 1e5)})
+    (folder / "run.log").write_text(f"in_dc_err_mv = {guard_mv}\n")
+
+
+def test_psrr_of_a_known_ratio(tmp_path, monkeypatch, capsys):
+    psrr_folder(tmp_path, 0.8, 0.8e-3 / 1.27)
+    code, figures = run(monkeypatch, tmp_path, "psrr", capsys)
+    assert code == 0
+    assert float(figures["psrr_db"]) == pytest.approx(60.0, abs=0.01)
+
+
+def test_psrr_of_swapped_columns_is_negative(tmp_path, monkeypatch, capsys):
+    psrr_folder(tmp_path, 0.8e-3 / 1.27, 0.8)
+    code, figures = run(monkeypatch, tmp_path, "psrr", capsys)
+    assert float(figures["psrr_db"]) < -50
+
+
+@pytest.mark.parametrize("guard_mv", [20.5, "nan"])
+def test_psrr_gives_no_value_past_the_input_guard(tmp_path, monkeypatch, capsys, guard_mv):
+    psrr_folder(tmp_path, 0.8, 0.8e-3, guard_mv=guard_mv)
+    code, figures = run(monkeypatch, tmp_path, "psrr", capsys)
+    assert code == 1
+    assert figures["psrr_db"] == "failed"
+
+
+def two_pole_loop(frequency, second_pole):
+    """Loop gain and the four injection readings of a two-pole driver behind 2 kOhm, loaded by 2 pF."""
+    gain = 1000.0 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / second_pole)
+    load = 1 / (2j * math.pi * frequency * 2e-12)
+    driver_impedance = 2e3
+    node = 1 / (1 / load + (1 + gain) / driver_impedance)
+    readings = {"va": 1 / (1 + gain + driver_impedance / load) - 1, "vb": 1 / (1 + gain + driver_impedance / load),
+                "ifw": node / load, "idr": node / load - 1}
+    return gain * load / (load + driver_impedance), readings
+
+
+def write_complex_table(path, frequency, columns):
+    names = ["frequency"] + [name for name in columns for _ in range(2)]
+    rows = [[f] + [part for name in columns for part in (columns[name][k].real, columns[name][k].imag)]
+            for k, f in enumerate(frequency)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def expected_margin(frequency, gain):
+    """Phase margin and crossover found on a dense grid, apart from felpre.measure."""
+    index = int(np.argmin(np.abs(np.abs(gain) - 1)))
+    return 180 + math.degrees(np.angle(gain[index])), frequency[index]
+
+
+LOOP_POLES = {"dm": 1e6, "cm": 4e6, "rst": 2e6}
+
+
+def loop_tables(folder, poles=LOOP_POLES, guard_mv=1.5):
+    frequency = np.logspace(2, 9, 1401)
+    for mode, pole in poles.items():
+        write_complex_table(folder / f"loop_{mode}.txt", frequency, two_pole_loop(frequency, pole)[1])
+    (folder / "run.log").write_text(f"in_dc_err_mv = {guard_mv}\n")
+
+
+def test_loop_reads_each_margin_from_its_own_table(tmp_path, monkeypatch, capsys):
+    loop_tables(tmp_path)
+    code, figures = run(monkeypatch, tmp_path, "loop", capsys)
+    assert code == 0
+    dense = np.logspace(5, 8, 300001)
+    for mode, name in (("dm", "pm"), ("cm", "pm_cm"), ("rst", "pm_reset")):
+        margin, crossover = expected_margin(dense, two_pole_loop(dense, LOOP_POLES[mode])[0])
+        assert float(figures[f"{name}_deg"]) == pytest.approx(margin, abs=0.3)
+        assert float(figures[name.replace("pm", "fc") + "_mhz"]) == pytest.approx(crossover / 1e6, rel=0.01)
+
+
+def test_loop_with_tables_swapped_moves_the_margins(tmp_path, monkeypatch, capsys):
+    loop_tables(tmp_path, poles={"dm": 4e6, "cm": 1e6, "rst": 2e6})
+    code, figures = run(monkeypatch, tmp_path, "loop", capsys)
+    assert float(figures["pm_deg"]) > 65
+    assert float(figures["pm_cm_deg"]) < 53
+
+
+def test_loop_fails_without_one_table(tmp_path, monkeypatch, capsys):
+    loop_tables(tmp_path, poles={"dm": 1e6, "cm": 4e6})
+    code, figures = run(monkeypatch, tmp_path, "loop", capsys)
+    assert code == 1
+    assert figures["pm_deg"] == "failed"
+
+
+def test_loop_gives_no_value_past_the_input_guard(tmp_path, monkeypatch, capsys):
+    loop_tables(tmp_path, guard_mv=20.5)
+    code, figures = run(monkeypatch, tmp_path, "loop", capsys)
+    assert code == 1
+    assert figures["pm_deg"] == figures["pm_cm_deg"] == "failed"
