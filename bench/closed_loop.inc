@@ -20,12 +20,7 @@ vrst     rst_fb  0  0
 * sensor drive
 vsp   sp_src 0  dc 0.7 ac 0.5     sin(0.7 {side} 27k 0 0 0)
 vsn   sn_src 0  dc 0.7 ac 0.5 180 sin(0.7 {side} 27k 0 0 180)
-rsp   sp_src sp 1k
-rsn   sn_src sn 1k
-csp   sp  inp 1p
-csn   sn  inn 1p
-cpp   inp 0   0.5p
-cpn   inn 0   0.5p
+.include sensor.inc
 
 * device under test and loads
 xdut  vdd 0 inp inn outp outn vcm sel_4p rst_fb  felpre

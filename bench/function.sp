@@ -3,12 +3,14 @@
 *  function.sp      power-up, reset at carrier peaks, both ranges
 * ==========================================================================
 .param vdd=1.8
+.param fclk=10meg
 .param period={1/27k}
+.param rstn_rise=12.013u
 * first reset release: rst_fb falls 256 cycles after the first clock edge past rst_n
-.param release={12.1e-6+256*100n}
+.param release={(floor(rstn_rise*fclk)+1+256)/fclk}
 * second release three carrier periods later, range requested 257 cycles before
 .param release4={release+3*period}
-.param request={release4-257*100n-13n}
+.param request={release4-257/fclk-13n}
 .param phase={90-360*(release/period-floor(release/period))}
 .include ../spice/felpre.spice
 .include ../spice/felpre_core.spice
@@ -30,19 +32,14 @@ vsp   sp_src sp_add  dc 0.7 sin(0.7 0.4 27k 0 0 {phase})
 vsp4  sp_add 0       dc 0   sin(0 0.4 27k {release4-period/4} 0 0)
 vsn   sn_src sn_add  dc 0.7 sin(0.7 -0.4 27k 0 0 {phase})
 vsn4  sn_add 0       dc 0   sin(0 -0.4 27k {release4-period/4} 0 0)
-rsp   sp_src sp 1k
-rsn   sn_src sn 1k
-csp   sp  inp 1p
-csn   sn  inn 1p
-cpp   inp 0   0.5p
-cpn   inn 0   0.5p
+.include sensor.inc
 
 * chip clock, reset and range request
 * The clock reaches only the RTL, through the bridge. Its 10 ns edges keep the
 * solver from resolving 4600 fast ramps that no analog block sees, which cut
 * the run by about a quarter with the same figures.
-vclk  clk_a   0  pulse(0 {vdd} 0 10n 10n 40n 100n)
-vrstn rst_n_a 0  pwl(0 0 12.013u 0 12.015u {vdd})
+vclk  clk_a   0  pulse(0 {vdd} 0 10n 10n {0.5/fclk-10n} {1/fclk})
+vrstn rst_n_a 0  pwl(0 0 {rstn_rise} 0 {rstn_rise+2n} {vdd})
 vrng  range_a 0  pwl(0 0 {request} 0 {request+2n} {vdd})
 
 * control logic in Icarus

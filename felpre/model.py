@@ -108,7 +108,9 @@ wrdata core_supply.txt icm idm
 # Both DC paths on one bias block, as in felpre, outputs held at the core's output level.
 # A copy with a bias block of its own and the feedback networks' leakage on its inputs
 # finds the inputs' DC level, at which the DC path's noise and admittance are read.
-# The current-controlled sources turn the input currents into volts for .noise.
+# Each bias block carries a whole felpre_core, closed at DC only, so that its lines see
+# the core's own diodes. The current-controlled sources turn the input currents into
+# volts for .noise.
 DC_PATH = """\
 * felpre model: DC path
 .include {header}
@@ -119,10 +121,9 @@ vsupply vdd  0     dc {{vdd}}
 vprsup  vdd  vddr  0
 vref    vcm  0     dc 0.7
 xbias   vdd 0 vcm ibp ibpc ibn ibnc vbpr vboot vboot  felpre_bias
-xdp   ibp  ibp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
-xdpc  ibpc ibpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
-xdn   ibn  ibn  0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xdnc  ibnc ibnc 0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xcore   vdd 0 cinp cinn coutp coutn coutp coutn vcm ibp ibpc ibn ibnc  felpre_core
+lcorep  coutn cinp  1e9
+lcoren  coutp cinn  1e9
 
 * both DC paths
 xprp  vddr 0 inp outn vboot vbpr 0  felpre_pseudores
@@ -138,10 +139,9 @@ hin   sensen 0  vinn 1
 
 * input level
 xbiasl  vdd 0 vcm ibpl ibpcl ibnl ibncl vbprl vbootl vbootl  felpre_bias
-xdpl   ibpl  ibpl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
-xdpcl  ibpcl ibpcl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
-xdnl   ibnl  ibnl  0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xdncl  ibncl ibncl 0   0   sky130_fd_pr__nfet_01v8     w=24 l=4 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xcorel  vdd 0 cinpl cinnl coutpl coutnl coutpl coutnl vcm ibpl ibpcl ibnl ibncl  felpre_core
+lcorepl coutnl cinpl  1e9
+lcorenl coutpl cinnl  1e9
 xprpl  vdd 0 inpl outnl vbootl vbprl 0  felpre_pseudores
 xprnl  vdd 0 innl outpl vbootl vbprl 0  felpre_pseudores
 xfbpl  vdd 0 inpl outnl vbootl 0 0  felpre_feedback
@@ -224,15 +224,8 @@ wrdata fb_self.txt self2
 .end
 """
 
-# Sensor network and loads of bench/closed_loop.inc, shared by the model decks
-SENSOR = """\
-rsp   sp_src sp 1k
-rsn   sn_src sn 1k
-csp   sp  inp 1p
-csn   sn  inn 1p
-cpp   inp 0   0.5p
-cpn   inn 0   0.5p
-"""
+# Sensor network of the closed-loop benches, and their loads
+SENSOR = f".include {Path(__file__).resolve().parents[1] / 'bench' / 'sensor.inc'}"
 LOADS = """\
 clp   outp 0 2p
 cln   outn 0 2p
