@@ -12,6 +12,7 @@ A simulation that fails or a figure that cannot be read exits non-zero.
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,9 @@ from .measure import MeasureError
 
 CARRIER = 27e3
 GUARD_MV = 20.0
+# A pseudo-resistor half at Vds = 0 sits on a step of Cdg, so every figure is taken with a
+# probe of each sign into each input and the worse is kept (review L1).
+PROBES = (("plus", 5e-15), ("minus", -5e-15))
 BOLTZMANN = 1.380649e-23
 NGSPICE_MINUTES = 10
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -112,7 +116,7 @@ wrdata core_supply.txt icm idm
 # the core's own diodes. The current-controlled sources turn the input currents into
 # volts for .noise.
 DC_PATH = """\
-* felpre model: DC path
+* felpre model: DC path, probe {probe:g} A into each input
 .include {header}
 .include {netlist}
 
@@ -148,6 +152,8 @@ xfbpl  vdd 0 inpl outnl vbootl 0 0  felpre_feedback
 xfbnl  vdd 0 innl outpl vbootl 0 0  felpre_feedback
 voutpl outpl 0  dc {output_level}
 voutnl outnl 0  dc {output_level}
+iprobepl 0 inpl  dc {probe:g}
+iprobenl 0 innl  dc {probe:g}
 
 .control
 set wr_singlescale
@@ -157,12 +163,14 @@ let idd_dc = i(vprsup)
 let in_level_p = v(inpl)
 let in_level_n = v(innl)
 print idd_dc in_level_p in_level_n
-alter vinp dc = $&in_level_p
-alter vinn dc = $&in_level_n
+* Altered from the vectors, since a $& substitution keeps six digits, about 1 uV here,
+* which is more than the probe moves the level.
+alter vinp dc = in_level_p
+alter vinn dc = in_level_n
 
 noise v(sensep,sensen) vinp dec 10 2.7 270meg
 setplot previous
-wrdata dc_noise.txt onoise_spectrum
+wrdata dc_noise_{label}.txt onoise_spectrum
 
 * differential drive, since the shared bias carries a common-mode share
 alter vinp acmag=0.5
@@ -170,7 +178,7 @@ alter vinn acmag=0.5
 alter @vinn[acphase]=180
 ac dec 10 2.7 270meg
 let yself = i(vinn)-i(vinp)
-wrdata dc_self.txt yself
+wrdata dc_self_{label}.txt yself
 
 alter vinp acmag=0
 alter vinn acmag=0
@@ -179,7 +187,7 @@ alter voutp acmag=0.5
 alter @voutp[acphase]=180
 ac dec 10 2.7 270meg
 let ycross = i(vinp)-i(vinn)
-wrdata dc_cross.txt ycross
+wrdata dc_cross_{label}.txt ycross
 .endc
 .end
 """
@@ -233,7 +241,7 @@ cln   outn 0 2p
 
 # The closed-loop bench of bench/closed_loop.inc, with either device under test.
 CLOSED_LOOP = """\
-* felpre model: closed loop, {name}
+* felpre model: closed loop, {name}, probe {probe:g} A into each input
 .include {header}
 .include {netlist}
 {includes}
@@ -249,6 +257,8 @@ vrst     rst_fb  0  0
 vsp   sp_src 0  dc 0.7 ac 0.5
 vsn   sn_src 0  dc 0.7 ac 0.5 180
 {sensor}
+iprobep 0 inp  dc {probe:g}
+iproben 0 inn  dc {probe:g}
 * device under test and loads
 {dut}
 {loads}
@@ -530,7 +540,7 @@ RANGES = (("2p", 0), ("4p", 1))
 
 
 def parameters(folder, header, netlist, vdd):
-    """The model's instance parameters from the block runs at this corner."""
+    """The model's instance parameters from the block runs at this corner, for each probe sign."""
     table = lambda name: measure.read_table(folder / name)
     decks = {"header": header, "netlist": netlist}
 
@@ -554,29 +564,34 @@ def parameters(folder, header, netlist, vdd):
     found["idd_core"] = printed(log, "idd") - printed(log, "ibias")
     found["ibias"] = printed(log, "ibias")
 
-    level = 0.7 + found["vocm_offset"]
-    log = simulate(folder, "dc_path", DC_PATH.format(output_level=f"{level:.6f}", **decks), ["dc_noise.txt", "dc_self.txt", "dc_cross.txt"])
-    found["idd_dc"] = printed(log, "idd_dc")
-    own, cross = table("dc_self.txt"), table("dc_cross.txt")
-    found.update(dc_path(measure.column(own, "frequency"), measure.column(own, "yself"), measure.column(cross, "ycross")))
-    noise = table("dc_noise.txt")
-    # The differential reading holds both sides, and the model puts half on each.
-    each_side = np.asarray(measure.column(noise, "onoise_spectrum"), float) / math.sqrt(2)
-    found.update(fit_dc_path_noise(np.real(measure.column(noise, "frequency")), each_side))
-
     simulate(folder, "feedback", FEEDBACK.format(**decks), ["fb_cross.txt", "fb_self.txt"])
     cross, own = table("fb_cross.txt"), table("fb_self.txt")
     found.update(feedback(measure.column(cross, "frequency"), *(measure.column(cross, name) for name in ("cross2", "cross4", "crossr", "out2")),
                           measure.column(own, "self2")))
     found["vdd_nominal"] = vdd
-    return found
+
+    # DC path, once for each probe sign
+    level = 0.7 + found["vocm_offset"]
+    signs = {}
+    for label, probe in PROBES:
+        names = [f"dc_{kind}_{label}.txt" for kind in ("noise", "self", "cross")]
+        log = simulate(folder, f"dc_path_{label}", DC_PATH.format(output_level=f"{level:.6f}", probe=probe, label=label, **decks), names)
+        values = dict(found, idd_dc=printed(log, "idd_dc"))
+        own, cross = table(names[1]), table(names[2])
+        values.update(dc_path(measure.column(own, "frequency"), measure.column(own, "yself"), measure.column(cross, "ycross")))
+        noise = table(names[0])
+        # The differential reading holds both sides, and the model puts half on each.
+        each_side = np.asarray(measure.column(noise, "onoise_spectrum"), float) / math.sqrt(2)
+        values.update(fit_dc_path_noise(np.real(measure.column(noise, "frequency")), each_side))
+        signs[label] = values
+    return signs
 
 
-def closed_loop(folder, header, netlist, vdd, name, dut, includes="", load=""):
+def closed_loop(folder, header, netlist, vdd, name, dut, probe, includes="", load=""):
     """Gain and output noise at 27 kHz in both ranges, and their curves in the folder."""
     ranges = "\n".join(RANGE.format(name=name, range=label, level=f"{level * vdd:g}") for label, level in RANGES)
     text = CLOSED_LOOP.format(name=name, header=header, netlist=netlist, includes=includes, dut=dut, load=load, vdd=vdd,
-                              ranges=ranges, sensor=SENSOR, loads=LOADS)
+                              ranges=ranges, sensor=SENSOR, loads=LOADS, probe=probe)
     outputs = [f"{name}_{kind}_{label}.txt" for kind in ("gain", "gain27", "noise", "noise27") for label, _ in RANGES]
     log = simulate(folder, name, text, outputs)
     figures = {}
@@ -605,23 +620,41 @@ def run():
     if not compiled.is_file():
         raise MeasureError(f"{compiled} is missing; `make model` compiles it")
 
-    values = parameters(folder, header, netlist, vdd)
-    (folder / "parameters.txt").write_text("".join(f"{name} = {values[name]:.9g}\n" for name in sorted(values)))
+    signs = parameters(folder, header, netlist, vdd)
+    transistors, model = {}, {}
+    for label, probe in PROBES:
+        values = signs[label]
+        (folder / f"parameters_{label}.txt").write_text("".join(f"{name} = {values[name]:.9g}\n" for name in sorted(values)))
+        transistors[label] = closed_loop(folder, header, netlist, vdd, f"transistors_{label}",
+                                         "xdut  vdd 0 inp inn outp outn vcm sel_4p rst_fb  felpre", probe,
+                                         includes=f".include {root / 'spice' / 'felpre.spice'}")
+        transistors[label]["guard"] = input_guard(transistors[label]["in_dc_errors_mv"])
+        model[label] = closed_loop(folder, header, netlist, vdd, f"model_{label}", instance_line(values), probe,
+                                   load=f"pre_osdi {compiled}")
 
-    transistors = closed_loop(folder, header, netlist, vdd, "transistors",
-                              "xdut  vdd 0 inp inn outp outn vcm sel_4p rst_fb  felpre",
-                              includes=f".include {root / 'spice' / 'felpre.spice'}")
-    guard = input_guard(transistors["in_dc_errors_mv"])
-    model = closed_loop(folder, header, netlist, vdd, "model", instance_line(values), load=f"pre_osdi {compiled}")
+    # The worse sign is the one whose model gives more noise. Its parameters and curves
+    # are kept under the plain names that the plot and records scripts read.
+    worse = max(signs, key=lambda label: model[label]["noise_2p_nv"])
+    shutil.copy(folder / f"parameters_{worse}.txt", folder / "parameters.txt")
+    for source in ("transistors", "model"):
+        for kind in ("gain", "gain27", "noise", "noise27"):
+            for label, _ in RANGES:
+                shutil.copy(folder / f"{source}_{worse}_{kind}_{label}.txt", folder / f"{source}_{kind}_{label}.txt")
 
-    return {"noise_delta_db": delta_db(model["noise_2p_nv"], transistors["noise_2p_nv"]),
-            "gain_delta_db": worst_delta_db((model[f"gain_{label}"], transistors[f"gain_{label}"]) for label, _ in RANGES),
-            "model_noise_nv": model["noise_2p_nv"], "model_noise_4p_nv": model["noise_4p_nv"],
-            "model_gain_2p": model["gain_2p"], "model_gain_4p": model["gain_4p"],
-            "transistor_noise_nv": transistors["noise_2p_nv"], "transistor_noise_4p_nv": transistors["noise_4p_nv"],
-            "transistor_gain_2p": transistors["gain_2p"], "transistor_gain_4p": transistors["gain_4p"],
-            "transistor_in_dc_err_mv": guard,
-            "gm_ms": values["gm"] * 1e3, "r_dc_gohm": 1e-9 / values["gdc"]}
+    figures = {"noise_delta_db": max(delta_db(model[sign]["noise_2p_nv"], transistors[sign]["noise_2p_nv"]) for sign in signs),
+               "gain_delta_db": worst_delta_db((model[sign][f"gain_{label}"], transistors[sign][f"gain_{label}"])
+                                               for sign in signs for label, _ in RANGES)}
+    for source, found in (("model", model), ("transistor", transistors)):
+        figures[f"{source}_noise_nv"] = max(found[sign]["noise_2p_nv"] for sign in signs)
+        figures[f"{source}_noise_4p_nv"] = max(found[sign]["noise_4p_nv"] for sign in signs)
+        for sign in signs:
+            figures[f"{source}_noise_{sign}_nv"] = found[sign]["noise_2p_nv"]
+            for label, _ in RANGES:
+                figures[f"{source}_gain_{label}_{sign}"] = found[sign][f"gain_{label}"]
+    figures["transistor_in_dc_err_mv"] = max(transistors[sign]["guard"] for sign in signs)
+    figures["gm_ms"] = signs[worse]["gm"] * 1e3
+    figures["r_dc_gohm"] = 1e-9 / signs[worse]["gdc"]
+    return figures
 
 
 def main():
