@@ -1330,6 +1330,12 @@ one was caught in the run of section 4.2:
      - model_noise_own, the model's noise 122.3 nV/rtHz at ff_hot, over
        70 at four of the five corners
 
+The benches that run felpre_ctrl through d_cosim (function and logic)
+cannot see a missing reset. d_cosim turns an output that Icarus holds at X
+from time zero into logic 0, so a felpre_ctrl with the reset of sel_4p
+removed passes both with no failure. The Icarus reset test, which fails on
+any unknown output (row logic_reset), is the check for it.
+
 The shortest bench of each block was also run at four crossings of the
 supply, temperature and process ranges that the five corners do not cover
 (crossings/felpre.toml, ``make crossings``), and every row held at each in
