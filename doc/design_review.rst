@@ -222,3 +222,210 @@ of signoff/felpre.toml and signoff/felpre_core.toml on the drawn core.
        250 kOhm with 1.37 pF. The noise bench prints vno_cm_nv (220 nV/rtHz
        at tt, extracted) and the datasheet states it.
      - noise bench at every corner.
+
+3 Review of the second generation
+---------------------------------
+
+The plan of the second generation (quiet DC path, chopped mode, every block
+drawn, new budgets) was reviewed before design work by reading, hand
+calculation and short .op and .noise runs on the kit's models. The chopped
+mode is not built yet, so the rows of cases G1 and G2 give the planned fix
+and the planned coverage only. Rows marked (run pending) give a fix that is
+planned or in progress, and must be checked against the final run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - An input chopper on inp and inn would swap the pair's 1.13 pF gates
+       between the inputs, a switched-capacitor resistor of 0.2 to
+       0.35 MOhm whose noise gives about 1.3 uV/rtHz at the output (tt,
+       2 pF range, chopping at 1.25 MHz), and whose charge injection leaves
+       about 17 pA of input current.
+     - high
+     - Not built, since the chopped mode is not built yet. No switch is
+       planned on inp, inn or the pair's gates. felpre_chop will chop in the
+       current domain, at the folding sinks' drains and the CMFB's steering
+       devices.
+     - Planned: the chopped noise estimate and chopped gain rows at 5 kHz,
+       and a chopped transient of at least 100 chopping periods under
+       mismatch that prints the output drift.
+   * - G2
+     - A non-overlap gap of 10 ns at the chopper's gates opens the folded
+       branches, so each output takes about 0.12 V of common mode per edge
+       and the folding nodes drive the sinks into triode.
+     - high
+     - Not built, since the chopped mode is not built yet. Every switch of
+       felpre_chop is planned make-before-break, with at least 5 ns of
+       overlap at the switch gates at every corner.
+     - Planned: a chopped transient at tt, ss_cold and ff_hot through the
+       kit buffers that prints the lowest folding-node voltage and the
+       largest common-mode step at an edge.
+   * - G3
+     - At ff_hot and ss_hot the input-side diffusions on the vboot wells
+       have G0 = 0.166 nS per side, whose 4kT G0 noise is about 42 nV/rtHz
+       at 5 kHz, and ngspice's .noise gives the kit's MOS junctions no noise.
+     - high
+     - Planned by the rework of the input node: the input node's total
+       conductance per side (DC path and every junction's G0) at or below
+       0.1 nS at every corner, and the junctions' noise (4kT G0 near zero
+       bias, 2qI reverse-biased) added to the noise bench from the
+       operating point (run pending).
+     - input_conductance row and the noise row with the junction noise, at
+       every corner (run pending).
+   * - G4
+     - At ff_hot with the reset released at a carrier peak, the output-side
+       diffusion of xreset sits 0.44 V below its vboot well and conducts
+       70.6 nA, part of which a lateral NPN would carry into the input.
+     - medium
+     - Planned by the rework of the input node: only input-side diffusions
+       in vboot wells, and every switch between an input and an output a
+       T-switch whose middle node is held at vboot while it is off
+       (run pending).
+     - forward_bias row, the largest forward bias of any diffusion in a
+       vboot well over the period of the gain and function benches, at most
+       0.1 V (run pending).
+   * - G5
+     - The plan's CI budget started from 680 s on another machine, where the
+       recorded run took 1652 s and 154 CPU-minutes.
+     - medium
+     - The target is the specification's 30 minutes as .ci/run prints it on
+       the recording machine. Each new chopped bench is timed at ss_cold
+       before it lands (run pending).
+     - the wall and CPU time that .ci/run prints, recorded in the README
+       (run pending).
+   * - G6
+     - A DC path of 20 GOhm holds only about 1.3 pA, so 2 pA of external
+       leakage into an input would let it drift to a rail.
+     - medium
+     - Planned by the rework of the input node: a leakage bench finds the
+       largest external leakage per input that keeps the input DC error
+       within 20 mV at every corner, and the datasheet states it beside the
+       first generation's 4.5 pA (run pending).
+     - the leakage bench's figure in the datasheet (run pending).
+
+4 Review of the landed design
+-----------------------------
+
+The landed design, with every row of the specification met, was read and
+run as at a design review: its circuit and drawn core, its model, logic and
+flow, its repository as a new user meets it, and its style. The table gives
+each case, and the runs named in it are those of the repairs that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The DC path's halves sit at Vds = 0 on a step of the NMOS's Cdg, so
+       5 fA into each input moved the output noise at tt from 39.66 to
+       37.00 nV/rtHz, and the noise stretch row is met by 0.34 nV inside
+       that spread.
+     - high
+     - The model bench takes its DC-path parameters and its comparison with
+       a probe of +5 fA and of -5 fA into each input and keeps the worse.
+       The noise and gain benches are planned to run both signs in the
+       rework of the input node (run pending).
+     - model_noise and model_gain rows. At tt the transistors give 37.005
+       (+5 fA) and 39.659 nV/rtHz (-5 fA), the model 37.19 and 39.955, a
+       worst difference of 0.064 dB in noise and 0.010 dB in gain. At
+       ff_hot the worst differences are 0.044 and 0.012 dB (``signoff sim
+       signoff/felpre.toml model``). Noise and gain rows with both signs
+       (run pending).
+   * - L2
+     - ff_hot process at 1.62 V with the reset released at a carrier peak
+       takes the PMOS cascode 21 mV into triode and the NMOS cascode 17 mV
+       past its limit, and no run covers that crossing.
+     - medium
+     - Planned with the vboot buffer: the gain bench prints the sinks' and
+       cascodes' least margin over the period, and the function bench joins
+       the crossings run (run pending).
+     - the gain bench's margin figures and the crossings record
+       (run pending).
+   * - L3
+     - At ss_hot in the 4 pF range the input half carries 4 pA of leakage
+       against its replica's 26 pA, and one mismatch sample sat 19.8 mV
+       from vcm against the 20 mV guard.
+     - medium
+     - Planned by the rework of the input node: the quiet DC path takes the
+       leakage off the inputs, and the datasheet gives both ranges
+       (run pending).
+     - input_dc in both ranges, forward_bias, input_conductance, the noise
+       row with junction noise and both probe signs, and the leakage bench
+       (run pending).
+   * - L4
+     - The flow's check found "Corner: slow" and "Corner: fast" anywhere in
+       the final report, so a report with every path relabelled slow
+       passed.
+     - medium
+     - A hook of the flow appends each corner's setup and hold paths in
+       sections of their own, and felpre/flow.py reads each corner's slack
+       from them. A missing, relabelled or cut section fails, and the least
+       slack over the corners must agree with the flow's metric.
+     - tests of felpre/flow.py on the flow's own report and on four broken
+       copies of it. ``signoff sim signoff/felpre.toml flow`` reads 77.22
+       and 0.34 ns (setup and hold) at the slow corner and 79.07 and
+       0.16 ns at the fast one.
+   * - L5
+     - The supply current, supply rejection and loop figures had no
+       known-answer tests, the sign of the release phase was untested, and
+       the model bench printed the input DC error without the 20 mV guard.
+     - medium
+     - Known-answer tests for each, with swapped inputs and missing tables,
+       a test that fails under a swapped release-phase sign, and the guard
+       in the model bench, which then prints no figure.
+     - the project's tests (``make test``).
+   * - L6
+     - The README and the datasheet made claims that the runs contradict
+       (model agreement, extraction of every row, gdc's frequency, the input
+       guard's sample, LVS under a fault that was not run, stale figures).
+     - medium
+     - Each claim corrected against its run, and documents cited by title
+       and section. Figures that need the final run are marked (run
+       pending) where they stand.
+     - reading the documents against the final run (run pending).
+   * - L7
+     - d_cosim turns an X held from time zero into logic 0, so a felpre_ctrl
+       with the reset of sel_4p removed passes the function and logic
+       benches.
+     - low
+     - The datasheet's verification section states it, and the Icarus
+       reset test stays the check.
+     - logic_reset row.
+   * - L8
+     - ``make typical`` printed nothing for about 5 minutes, there was no
+       ``make help``, and without ngspice the error named ivlng.so.
+     - low
+     - ``make help``, start and end lines on the longer targets, and a tool
+       check that names the missing tool.
+     - ``make help``, and ``make cosim`` with ngspice off the PATH, which
+       stops with "ngspice is not installed or not on PATH".
+   * - L9
+     - The model wrote one unit of each of the core's bias diodes where
+       felpre_core has four, the function bench repeated the sensor network
+       and hard-coded its clock, and in the drawn core foldp carries 13.5 fF
+       (2.5%) more than foldn.
+     - low
+     - The model's DC-path deck loads its bias with a whole felpre_core, the
+       closed-loop, function and model decks share one sensor network, and
+       the function bench takes its clock from the parameter fclk. The fold
+       tracks are equalised when the core is redrawn (not done yet).
+     - function bench at tt before and after, with the same figures
+       (amp_err_pct 0.3863, vocm_err_mv 0.33886, release_phase_deg 1.053).
+   * - L10
+     - At ss_cold and 1.62 V the CMFB holds the output common mode for about
+       22 uA per output, against a steering current of 22.9 uA.
+     - low
+     - The datasheet states the load range at ss_cold and ff_hot.
+     - the cmfb_range bench (``make cmfb-range``).
