@@ -25,7 +25,7 @@ from .measure import MeasureError
 CARRIER = 27e3
 GUARD_MV = 20.0
 # A pseudo-resistor half at Vds = 0 sits on a step of Cdg, so every figure is taken with a
-# probe of each sign into each input and the worse is kept (review L1).
+# probe of each sign into each input and the worse is kept.
 PROBES = (("plus", 5e-15), ("minus", -5e-15))
 BOLTZMANN = 1.380649e-23
 NGSPICE_MINUTES = 10
@@ -507,7 +507,7 @@ def feedback(frequency, cross_2p, cross_4p, cross_reset, out_2p, self_2p, carrie
 # -----------------------------------------------------------------------------
 
 def input_guard(errors_mv):
-    """The worst input DC error of the transistors' operating points, at most 20 mV (review R5)."""
+    """The worst input DC error of the transistors' operating points, at most 20 mV."""
     errors_mv = list(errors_mv)
     if not errors_mv:
         raise MeasureError("no input DC error was printed")
