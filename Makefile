@@ -16,7 +16,7 @@ need = @for tool in $(1); do command -v $$tool >/dev/null 2>&1 || \
 start = @echo "== make $@: $(1) started at $$(date +%H:%M:%S)"
 done = @echo "== make $@: done at $$(date +%H:%M:%S)"
 
-.PHONY: all help deps build cosim layout model plots typical signoff crossings logic flow test sweep records model-plot datasheet-plots datasheet-table clean
+.PHONY: all help deps build cosim layout model plots typical signoff crossings cmfb-range logic flow test sweep records model-plot datasheet-plots datasheet-table clean
 
 all: build
 
@@ -29,6 +29,7 @@ help:
 	@echo "  logic            reset test and self-checking bench of felpre_ctrl"
 	@echo "  flow             felpre_ctrl through the stock OpenROAD flow"
 	@echo "  crossings        block benches at the crossings of the supply, temperature and process ranges"
+	@echo "  cmfb-range       load current on both outputs that the CMFB holds, at ss_cold and ff_hot"
 	@echo "  layout           drawn core into build/layout/felpre_core.gds"
 	@echo "  plots            picture of the drawn core"
 	@echo "  sweep            input pair width against output noise per unit of signal"
@@ -93,6 +94,13 @@ crossings: deps build
 	signoff sim crossings/felpre.toml loop startup gain rectify -j 2
 
 # control logic around the model, and its OpenROAD flow
+# load current that the CMFB holds, outside CI
+cmfb-range: deps build
+	$(call need,signoff ngspice)
+	$(call start,CMFB load sweeps at ss_cold and ff_hot (about 8 minutes))
+	signoff sim plots/felpre.toml cmfb_range --corner ss_cold,ff_hot -j 2
+	$(done)
+
 logic: deps
 	$(call need,signoff iverilog vvp ngspice openvaf)
 	$(call start,logic bench)
