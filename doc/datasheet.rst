@@ -648,6 +648,34 @@ come from run felpre.
 
 .. loop figures end
 
+4.5 Output load
+~~~~~~~~~~~~~~~
+
+The CMFB holds the output common mode against a DC load current on both
+outputs only up to its steering current. The cmfb_range bench draws an equal
+current from each output, and then pushes one into each, in 1 uA steps, and
+finds where the output common mode leaves vcm by 50 mV. The table gives the
+currents per output from run felpre_plots.sim.cmfb_range at the two
+extremes (``make cmfb-range``, extracted core, 2 pF range). The known loads
+on the outputs are nanoamperes, so no row judges it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20 20
+
+   * - Corner
+     - Drawn from each output (uA)
+     - Pushed into each output (uA)
+     - Common mode at no load (mV from vcm)
+   * - ss_cold
+     - 21.5
+     - 30.4
+     - -0.80
+   * - ff_hot
+     - 53.1
+     - 60.8
+     - -1.11
+
 5 Typical curves
 ----------------
 
