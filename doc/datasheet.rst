@@ -1028,11 +1028,21 @@ gain are constants of the corner.
 
 felpre/model.py is the command bench ``model``. At each corner it runs the
 blocks through signoff's netlists: the extracted core open loop, one
-feedback network in both ranges, both DC paths on one bias block, driven
-and read differentially at the inputs' own DC level, and the supply current.
-It fits the parameters, simulates the model and the transistors in the same
-closed-loop bench, and prints the difference of the output noise at 27 kHz
-in the 2 pF range and the worse gain difference of the two ranges. The
+feedback network in both ranges, both DC paths on one bias block that also
+carries a whole felpre_core, driven and read differentially at the inputs'
+own DC level, and the supply current. The DC path is reached through the
+ports of felpre_pseudores alone. It fits the parameters, simulates the model
+and the transistors in the same closed-loop bench, and prints the
+difference of the output noise at 27 kHz in the 2 pF range and the worse
+gain difference of the two ranges.
+
+The DC path's halves sit at Vds = 0, where the NMOS's Cdg steps, so the
+small-signal figures depend on the sign of a femtoampere of input current.
+The bench therefore runs the DC path and both closed loops twice, with a
+probe of +5 fA and of -5 fA into each input, and prints the worse of each
+figure. At tt the transistors' noise is 37.005 nV/rtHz with +5 fA and
+39.659 with -5 fA, and the model follows each within 0.065 dB
+(``signoff sim signoff/felpre.toml model --corner tt``). The
 table below gives the parameters at tt from
 ``signoff sim signoff/felpre.toml model --corner tt``.
 
@@ -1069,7 +1079,8 @@ table below gives the parameters at tt from
      - feedback network, switch conductance when on
    * - gdc
      - 0.571 nS (1.75 GOhm)
-     - DC paths, differential admittance at 27 kHz
+     - DC paths, real part of the differential admittance from the outputs
+       to the inputs at 2.7 Hz, the first point of the sweep
    * - idc_white
      - 1.93 fA/rtHz
      - DC paths, differential noise current, with its flicker and
@@ -1079,7 +1090,11 @@ table below gives the parameters at tt from
      - supply current of each block
 
 The table below gives the agreement at each corner, from the model bench of
-the sign-off run named in section 4.2. Both rows allow 1 dB.
+the sign-off run named in section 4.2. Both rows allow 1 dB. The tt and ff_hot
+lines are from the bench with both probe signs (``signoff sim
+signoff/felpre.toml model --corner tt`` and ``--corner ff_hot``), which moved
+only the noise difference at ff_hot, from 0.043 to 0.044 dB. The other
+corners need the final run (run pending).
 
 .. list-table::
    :header-rows: 1
@@ -1113,15 +1128,16 @@ the sign-off run named in section 4.2. Both rows allow 1 dB.
    * - ff_hot
      - 52.68
      - 52.42
-     - 0.043
+     - 0.044
      - 0.012
 
-The model holds within 0.1 dB at 27 kHz, but two departures remain. The DC
+At 27 kHz the model holds within 0.1 dB in the 2 pF range's noise and in both
+gains, but two departures remain. The DC
 path's noise current has a peak near 400 kHz at tt that the model's single
 lag misses by up to 3 dB of that path's share. The model bench sets the
 inputs' DC level with the 2 pF range's switch leakage, so its noise in the
 4 pF range reads up to 0.4 dB high (ss_hot). Neither is judged by a row,
-and both stand in signoff/pending.
+and both are open findings (section 11.1).
 
 .. figure:: plots/model_vs_transistors.png
 
@@ -1349,7 +1365,7 @@ one was caught in the run of section 4.2:
      - startup, 139.2 us at ss_hot with the 1 ms ramp
    * - comp_upper_row_open
      - the upper row of compensation MIMs left unconnected in the layout
-     - pm_core, 54.3 deg at ff_cold (LVS also fails)
+     - pm_core, 54.3 deg at ff_cold (LVS was not run with the fault)
    * - sel_first_stage
      - sel_4p loaded from the range synchroniser's first stage
      - logic_bench, 2 failures
@@ -1390,12 +1406,12 @@ below gives that row and what else the runs found that no row judges.
    * - psrr_stretch
      - The 60 dB stretch row is missed in 10 of 100 mismatch runs, at worst
        56.4 dB at ss_cold in the 4 pF range. Three attempts
-       (doc/attempts/psrr_stretch_1.rst to _3) place the path in the CMFB's
+       (Supply rejection, attempts 1 to 3) place the path in the CMFB's
        tail and steering mirrors, and the larger mirrors that reach 60 dB
        cost the common-mode phase margin. It stands in signoff/pending.
    * - input_guard
-     - One psrr sample (ss_hot, 4 pF range, sample 10) puts the input
-       19.8 mV from vcm against the 20 mV guard of the operating-point
+     - One psrr sample (ss_hot, 4 pF range, sample 8) puts the input
+       19.82 mV from vcm against the 20 mV guard of the operating-point
        benches, since the DC path's feed was lengthened to eight devices for
        noise.
    * - ota_gain
