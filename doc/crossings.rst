@@ -134,7 +134,7 @@ pm_cm, of both ramps for startup and of the ten samples for rectify).
      - 18.0
 
 The nearest approach to a limit is the common-mode margin of 61.7 degrees
-at ss_cold_rc_low, against 60.4 degrees at ff_cold in the sign-off run. The
+at ss_cold_rc_low, against 61.63 degrees at ff_cold in the sign-off run. The
 least sink Vds of the gain bench is 109 mV at ss_cold_hv, close to the
 107 mV of ss_cold. The inputs stay within 10.2 mV of vcm at every crossing,
 the largest at ff_hot_lv in the 4 pF range.

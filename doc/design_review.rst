@@ -91,8 +91,9 @@ that covers it.
      - The CI run of 70 CPU-minutes does not fit two cores, before faults.
      - medium
      - Faults aim at short benches, and the function bench reads two carrier
-       periods in each range.
-     - CI time printed by .ci/run and recorded in the README.
+       periods in each range. The clean-clone run of the README took 1652 s
+       and 154 CPU-minutes on 8 cores, more than twice the plan's estimate.
+     - CI time printed by .ci/run and recorded in the README (run pending).
    * - S1
      - A pseudo-resistor with every well on the output side conducts
        differently in each direction, so the carrier's mean current moves both
@@ -123,7 +124,8 @@ that covers it.
      - A follower of 16 times the area with equal load drain voltages, and
        halves and replicas of 16 times the area at the same W/L. The rectify
        row runs ten fixed-seed mismatch samples at every corner.
-     - rectify row, 10 samples at each corner (worst 28.9 mV at ff_cold).
+     - rectify row, 10 samples at each corner (worst 25.15 mV at ff_cold,
+       sample 5, in the clean-clone sign-off run of the README).
 
 2 Review of the first circuit
 -----------------------------
@@ -172,8 +174,8 @@ of signoff/felpre.toml and signoff/felpre_core.toml on the drawn core.
      - medium
      - Each isolated pwell is now the junction that is drawn, pwell to deep
        nwell (pw2dn), 36 x 18 um in um^2 and um, from a copy of the kit's
-       model without its series resistance (failure note 17). Rectify under
-       mismatch and noise were rerun at ff_hot with them in.
+       model without its series resistance (Design failures, note 22).
+       Rectify under mismatch and noise were rerun at ff_hot with them in.
      - noise and rectify rows at every corner.
    * - C5
      - The start-up floor was 20% of 10 uA against 40 uA metered on ibp, and
@@ -210,10 +212,10 @@ of signoff/felpre.toml and signoff/felpre_core.toml on the drawn core.
      - The DC path carried over half the output noise power at tt, led by
        the input-side follower.
      - high
-     - Three recorded attempts, in doc/attempts. The model takes the DC
-       path's noise current from a differential noise run of both
-       pseudo-resistors on one bias block at each corner, and holds within
-       0.1 dB of the transistors.
+     - Three recorded attempts (DC path noise, attempts 1 to 3). The model
+       takes the DC path's noise current from a differential noise run of
+       both pseudo-resistors on one bias block at each corner, and holds
+       within 0.08 dB of the transistors' 2 pF noise.
      - noise, rectify, flat and function rows; model_noise and model_gain.
    * - C10
      - Each output carried about 300 nV/rtHz of common-mode noise.

@@ -94,7 +94,9 @@ the README.
     times the area, for 29 mV at worst. The larger halves raised the output
     noise at tt from 33.8 to 43.8 nV/rtHz, and halves of a quarter of that
     area gave 39.7 nV/rtHz but 65 mV of rectify level, so the noise stretch
-    row stays missed.
+    row was then missed. The feed of note 23 later met it at 39.66 nV/rtHz
+    (tt, extracted core), and the rectify level of the sign-off run in the
+    README is 25.15 mV at worst (ff_cold, sample 5).
 
 
 13. Bias reference units set the common-mode noise
@@ -164,8 +166,8 @@ the README.
     Nine devices in the DC path's replica feed lowered the noise, but one
     psrr mismatch sample at ss_hot in the 4 pF range put the input 21.7 mV
     from vcm, past the 20 mV guard of the operating-point benches, so the
-    bench gave no figure. Fix: eight devices (19.8 mV worst in ten samples
-    of both ranges), kept as the finding input_guard.
+    bench gave no figure. Fix: eight devices (19.82 mV worst, ss_hot, 4 pF
+    range, sample 8), kept as the finding input_guard.
 
 24. Input sweep probed a moved device
     scripts/input_sweep.py read the pair at xdut.xcore.xota.xinp, which

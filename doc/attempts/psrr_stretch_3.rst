@@ -69,5 +69,6 @@ alone at 240/3 gave 60.93 dB but also loads dref. The change was not kept.
 The stretch row needs the CMFB's supply path lowered without loading dref,
 for example a cascoded CMFB tail, with the common-mode loop compensated
 again and felpre_core drawn again. That is beyond this round, so the row
-stays missed at 56.40 dB in one sample at ss_cold, with the binding 50 dB row
-met at every corner and sample.
+stays missed at 56.40 dB at worst at ss_cold, in 10 of the 100 mismatch runs
+of the clean-clone sign-off run, with the binding 50 dB row met at every
+corner and sample.

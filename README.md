@@ -1,6 +1,6 @@
 # felpre
 
-felpre is a fully differential charge preamplifier for the two sense electrodes of a MEMS tuning-fork gyroscope, at transistor level on SKY130 at 1.8 V. Each electrode couples its charge through the 1 pF sense capacitance into a virtual-ground input, and a feedback capacitor of 2 pF, or 4 pF for half gain, turns it into a differential voltage at the 27 kHz carrier. The PMOS input pair is sized by its gate capacitance against the sensor and its parasitics, for the lowest output noise per unit of signal. Its control logic, felpre_ctrl, sits beside it in the rate loop's clock domain and sequences the feedback reset and the range. The core (OTA, CMFB and their bias diodes) is drawn in Magic and every row is judged on its extraction. A Verilog-A model with its parameters from block runs at each corner follows the transistors within 0.1 dB, and felpre_ctrl has a self-checking bench around that model, a reset test and a run through the stock OpenROAD flow.
+felpre is a fully differential charge preamplifier for the two sense electrodes of a MEMS tuning-fork gyroscope, at transistor level on SKY130 at 1.8 V. Each electrode couples its charge through the 1 pF sense capacitance into a virtual-ground input, and a feedback capacitor of 2 pF, or 4 pF for half gain, turns it into a differential voltage at the 27 kHz carrier. The PMOS input pair is sized by its gate capacitance against the sensor and its parasitics, for the lowest output noise per unit of signal. Its control logic, felpre_ctrl, sits beside it in the rate loop's clock domain and sequences the feedback reset and the range. The core (OTA, CMFB and their bias diodes) is drawn in Magic, and every transistor row but rectify, which simulates the DC path alone, is judged with its extraction. A Verilog-A model with its parameters from block runs at each corner follows the transistors within 0.08 dB in output noise (2 pF range) and 0.03 dB in gain (both ranges), and reads up to 0.4 dB high in the 4 pF range's noise, which no row judges. felpre_ctrl has a self-checking bench around that model, a reset test and a run through the stock OpenROAD flow.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ The inp feedback network closes on outn and the inn network on outp, so v(outp, 
 
 ## Results
 
-Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/run` on a clean clone (1652 s of wall time and 154 CPU-minutes on 8 cores, all four planted faults caught, 145 tests passed), at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). The Core column says what each figure was simulated on: the drawn core's extraction (felpre_core with its capacitance), schematics only, the Verilog-A model, or the RTL. The feedback networks, DC paths and bias block are schematics with estimated wire loads in every transistor bench, which is why signoff's status reads "on the schematic". The verdict of that run is SIGNOFF PASS on felpre and on felpre_core. The supply rejection stretch row (60 dB) is missed at 56.4 dB in 10 of its 100 mismatch runs after three recorded attempts (doc/attempts), and a stretch row gates nothing. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the bench that made each figure, and the rectify and model_noise_own rows are the design's own.
+Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/run` on a clean clone (1652 s of wall time and 154 CPU-minutes on 8 cores, all four planted faults caught, 145 tests passed), at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). The Core column says what each figure was simulated on: the drawn core's extraction (felpre_core with its capacitance), schematics only, the Verilog-A model, or the RTL. The feedback networks, DC paths and bias block are schematics with estimated wire loads in every transistor bench, which is why signoff's status reads "on the schematic". The verdict of that run is SIGNOFF PASS on felpre and on felpre_core. The supply rejection stretch row (60 dB) is missed at 56.4 dB in 10 of its 100 mismatch runs after three recorded attempts (Supply rejection, attempts 1 to 3), and a stretch row gates nothing. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the bench that made each figure, and the rectify and model_noise_own rows are the design's own.
 
 | Row | Limit | Typical (tt) | Worst | Where | Status | Bench | Core |
 |---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/ru
 | gain_4p | at most 2 % | 0.2823 | 0.4109 | ff_hot range4p=1 | met on the schematic | gain | extracted core |
 | flat_2p | at most 1 dB | 0.002151 | 0.004217 | ff_hot range4p=0 | met on the schematic | ac | extracted core |
 | flat_4p | at most 1 dB | 0.001039 | 0.00205 | ff_hot range4p=1 | met on the schematic | ac | extracted core |
-| bandwidth | at least 300 kHz | 2.228e+04 | 1.892e+04 | ss_hot range4p=0 | met on the schematic | ac | extracted core |
+| bandwidth | at least 300 kHz | 2.228e+04 kHz | 1.892e+04 kHz | ss_hot range4p=0 | met on the schematic | ac | extracted core |
 | psrr | at least 50 dB | 60.06 to 66.63 | 56.4 | ss_cold range4p=1 sample 10 | met on the schematic | psrr | extracted core |
 | psrr_stretch | at least 60 dB | 60.06 to 66.63 | 56.4 | ss_cold range4p=1 sample 10 | missed on the schematic (stretch) | psrr | extracted core |
 | pm_2p | at least 55 deg | 79.2 | 78.21 | ss_cold range4p=0 | met on the schematic | loop | extracted core |
@@ -60,7 +60,7 @@ Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/ru
 
 The tools of the machine image are needed: ngspice 45 with its ivlng support, Icarus Verilog, OpenVAF, Magic with the SKY130 kit in $PDK_ROOT, Yosys, OpenROAD and KLayout with the OpenROAD flow scripts in $FLOW_HOME, and `signoff`, the project's sign-off command, which judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Python packages are in requirements.txt.
 
-The whole circuit at typical, from power-up with its logic, prints its figures:
+`make help` lists the targets. The whole circuit at typical, from power-up with its logic, prints its figures in about 6 minutes:
 
     make typical
 
@@ -68,22 +68,24 @@ The tests of the project's own measurements:
 
     make test
 
-`make logic` runs the reset test and the self-checking bench of felpre_ctrl around the Verilog-A model, and `make flow` takes felpre_ctrl through the stock OpenROAD flow (datasheet section 10). `make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst) and `make sweep` repeats the input-pair sweep of the datasheet. `make datasheet-plots` redraws the datasheet's curves from the extracted core at tt, `make datasheet-table` rewrites its characteristics table from the last sign-off run, `make model-plot` draws the model against the transistors, and `make records` repeats the model's long runs.
+`make logic` runs the reset test and the self-checking bench of felpre_ctrl around the Verilog-A model, and `make flow` takes felpre_ctrl through the stock OpenROAD flow (felpre charge preamplifier datasheet, section Control logic). `make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (felpre at the range crossings) and `make sweep` repeats the input-pair sweep of the datasheet. `make datasheet-plots` redraws the datasheet's curves from the extracted core at tt, `make datasheet-table` rewrites its characteristics table from the last sign-off run, `make model-plot` draws the model against the transistors, and `make records` repeats the model's long runs.
 
 ## Drawn core
 
-felpre_core is 351.4 x 245.0 um (86100 um2, `signoff run signoff/felpre_core.toml`). Its DRC (KLayout deck and Magic's full rules) and LVS are clean, and its own row, pm_core, the core alone in unity feedback with 2 pF per output, reads 61.2 degrees at worst (ff_cold) against at least 55. The planted layout fault, half of the compensation MIMs left unconnected, drops it to 54.3 degrees. The datasheet's section 8 gives the matching.
+felpre_core is 351.4 x 245.0 um (86100 um2, `signoff run signoff/felpre_core.toml`). Its DRC (KLayout deck and Magic's full rules) and LVS are clean, and its own row, pm_core, the core alone in unity feedback with 2 pF per output, reads 61.2 degrees at worst (ff_cold) against at least 55. The planted layout fault, half of the compensation MIMs left unconnected, drops it to 54.3 degrees. The datasheet's Layout section gives the matching.
 
 ![felpre_core layout](doc/plots/felpre_core_layout.png)
 
 ## Documents
 
-| Document | Contents |
-|---|---|
-| doc/datasheet.rst | pins, characteristics over the corners, curves, operation, DC path, layout, model, control logic, verification |
-| doc/design_review.rst | faults found in the plan and the runs that cover them |
-| doc/failures.rst | design failures met and their fixes |
-| doc/crossings.rst | block benches at the crossings of the supply, temperature and process ranges |
-| doc/attempts/ | recorded attempts at the DC path's noise and at the supply rejection stretch row |
-| doc/records/ | model runs too long for CI (`make records`) |
+The documents below are kept under doc.
+
+| Document | File | Contents |
+|---|---|---|
+| felpre charge preamplifier | datasheet.rst | pins, characteristics over the corners, curves, operation, DC path, layout, model, control logic, verification |
+| Design review | design_review.rst | faults found in the plan and the runs that cover them |
+| Design failures | failures.rst | design failures met and their fixes |
+| felpre at the range crossings | crossings.rst | block benches at the crossings of the supply, temperature and process ranges |
+| DC path noise and Supply rejection, attempts 1 to 3 | attempts/ | recorded attempts at the DC path's noise and at the supply rejection stretch row |
+| model records | records/ | model runs too long for CI (`make records`) |
 | signoff/pending | rows not met, with their reasons |
