@@ -31,8 +31,9 @@ that covers it.
      - high
      - The plan set the DC path at 20 GOhm or more. Case S2 showed that
        leakage then moves the inputs, so the DC path is bias-controlled at
-       0.77 to 1.62 GOhm over the corners, and the output noise is
-       57.5 nV/rtHz at ff_hot.
+       1.29 to 2.20 GOhm over the corners, and the output noise is
+       52.42 nV/rtHz at ff_hot (``signoff sim signoff/felpre.toml noise``,
+       every corner).
      - noise row at every corner with the DC path's and junctions' noise in
        .noise. The noise bench prints r_dc_gohm.
    * - R2
@@ -113,7 +114,7 @@ that covers it.
      - The DC path is a pair of NMOS halves whose current is set from the
        reference through replica diodes, about 1 GOhm at every corner.
      - the input guard of every operating-point bench at every corner (worst
-       6.5 mV at ss_hot in the noise bench), and the rectify row.
+       7.69 mV at ss_hot in the noise bench), and the rectify row.
    * - S3
      - The input half of the bias-controlled DC path takes its well and
        replica from a small unity follower of the input. Its offset, -5.8 mV
