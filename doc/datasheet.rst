@@ -1041,9 +1041,8 @@ small-signal figures depend on the sign of a femtoampere of input current.
 The bench therefore runs the DC path and both closed loops twice, with a
 probe of +5 fA and of -5 fA into each input, and prints the worse of each
 figure. At tt the transistors' noise is 37.005 nV/rtHz with +5 fA and
-39.659 with -5 fA, and the model follows each within 0.065 dB
-(``signoff sim signoff/felpre.toml model --corner tt``). The
-table below gives the parameters at tt from
+39.659 with -5 fA, and the model follows each within 0.065 dB. The table
+below gives the parameters at tt, of the worse sign, from
 ``signoff sim signoff/felpre.toml model --corner tt``.
 
 .. list-table::
@@ -1089,12 +1088,9 @@ table below gives the parameters at tt from
      - 0.684 mA, 57.6 uA, 0.43 uA
      - supply current of each block
 
-The table below gives the agreement at each corner, from the model bench of
-the sign-off run named in section 4.2. Both rows allow 1 dB. The tt and ff_hot
-lines are from the bench with both probe signs (``signoff sim
-signoff/felpre.toml model --corner tt`` and ``--corner ff_hot``), which moved
-only the noise difference at ff_hot, from 0.043 to 0.044 dB. The other
-corners need the final run (run pending).
+The table below gives the agreement at each corner, each figure the worse
+of the two probe signs, from ``signoff sim signoff/felpre.toml model`` at
+every corner with the extracted core. Both rows allow 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -1111,25 +1107,31 @@ corners need the final run (run pending).
      - 0.064
      - 0.010
    * - ss_cold
-     - 32.11
-     - 31.99
-     - 0.034
-     - 0.022
+     - 32.40
+     - 32.12
+     - 0.075
+     - 0.009
    * - ss_hot
      - 39.75
      - 39.41
      - 0.075
      - 0.009
    * - ff_cold
-     - 40.65
-     - 40.99
-     - 0.073
-     - 0.027
+     - 41.72
+     - 41.59
+     - 0.038
+     - 0.012
    * - ff_hot
      - 52.68
      - 52.42
      - 0.044
      - 0.012
+
+At ff_cold the -5 fA probe gives the transistors 41.59 nV/rtHz and the
++5 fA probe 37.06, the widest spread of the five corners. The noise bench of
+the same tree, with no probe, reads 39.39 nV/rtHz there
+(``signoff sim signoff/felpre.toml noise``), so the noise row reads low at
+ff_cold until the noise bench runs both signs (run pending).
 
 At 27 kHz the model holds within 0.1 dB in the 2 pF range's noise and in both
 gains, but two departures remain. The DC
