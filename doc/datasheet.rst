@@ -1260,7 +1260,14 @@ flow/felpre_ctrl.sdc leaves the paths from rst_n and range into their
 synchronisers untimed and gives each output 20% of the period. The table
 below gives the results of the flow bench of the same run. Each
 slack is the worst over both corners, and violations adds the routing DRC,
-antenna and slew, capacitance and fanout counts.
+antenna and slew, capacitance and fanout counts. flow/corner_slack.tcl adds
+each corner's setup and hold paths to the final report in sections of their
+own, and felpre/flow.py reads each corner's slack there. A corner whose
+section is missing, cut short or labelled with another corner fails the
+bench, and the least slack over the corners must agree with the flow's
+metric. In ``signoff sim signoff/felpre.toml flow`` the slow corner reads
+77.22 ns of setup and 0.34 ns of hold slack, the fast corner 79.07 and
+0.16 ns.
 
 .. list-table::
    :header-rows: 1
