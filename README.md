@@ -68,7 +68,7 @@ The tests of the project's own measurements:
 
     make test
 
-`make logic` runs the reset test and the self-checking bench of felpre_ctrl around the Verilog-A model, and `make flow` takes felpre_ctrl through the stock OpenROAD flow (felpre charge preamplifier datasheet, section Control logic). `make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (felpre at the range crossings) and `make sweep` repeats the input-pair sweep of the datasheet. `make datasheet-plots` redraws the datasheet's curves from the extracted core at tt, `make datasheet-table` rewrites its characteristics table from the last sign-off run, `make model-plot` draws the model against the transistors, and `make records` repeats the model's long runs.
+`make logic` runs the reset test and the self-checking bench of felpre_ctrl around the Verilog-A model, and `make flow` takes felpre_ctrl through the stock OpenROAD flow (felpre charge preamplifier datasheet, section Control logic). `make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (felpre at the range crossings) `make cmfb-range` finds the load current on both outputs that the CMFB holds at ss_cold and ff_hot (datasheet, section Output load), and `make sweep` repeats the input-pair sweep of the datasheet. `make datasheet-plots` redraws the datasheet's curves from the extracted core at tt, `make datasheet-table` rewrites its characteristics table from the last sign-off run, `make model-plot` draws the model against the transistors, and `make records` repeats the model's long runs.
 
 ## Drawn core
 
