@@ -431,4 +431,6 @@ each case, and the runs named in it are those of the repairs that followed.
        22 uA per output, against a steering current of 22.9 uA.
      - low
      - The datasheet states the load range at ss_cold and ff_hot.
-     - the cmfb_range bench (``make cmfb-range``).
+     - the cmfb_range bench (``make cmfb-range``): 21.5 uA drawn from and
+       30.4 uA pushed into each output at ss_cold, 53.1 and 60.8 uA at
+       ff_hot, for 50 mV of common-mode error.
