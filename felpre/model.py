@@ -192,7 +192,9 @@ wrdata dc_cross_{label}.txt ycross
 .end
 """
 
-# One feedback network in each state, in held at 0.7 V, out driven.
+# One feedback network in each state, in held at 0.7 V, out driven. vboot is a
+# source of its own, because in the 2 pF range Cf2 hangs from out to vboot and
+# its current must not land on the input that the deck meters.
 FEEDBACK = """\
 * felpre model: feedback network
 .include {header}
@@ -200,9 +202,10 @@ FEEDBACK = """\
 
 vsupply vdd 0  dc {{vdd}}
 vhigh   on  0  dc {{vdd}}
-x2  vdd 0 in2 out2 in2 0  0   felpre_feedback
-x4  vdd 0 in4 out4 in4 on 0   felpre_feedback
-xr  vdd 0 inr outr inr 0  on  felpre_feedback
+vbootf  bootf 0  dc 0.7
+x2  vdd 0 in2 out2 bootf 0  0   felpre_feedback
+x4  vdd 0 in4 out4 bootf on 0   felpre_feedback
+xr  vdd 0 inr outr bootf 0  on  felpre_feedback
 vin2  in2  0  dc 0.7 ac 0
 vin4  in4  0  dc 0.7 ac 0
 vinr  inr  0  dc 0.7 ac 0
