@@ -121,6 +121,14 @@ def core_loop():
     return {"pm_deg": margin, "fc_mhz": crossover / 1e6}
 
 
+def vboot_loop():
+    input_guard()
+    data = table("vboot_loop.txt")
+    gain = measure.loop_gain(*(measure.column(data, part) for part in ("va", "vb", "ifw", "idr")))
+    margin, crossover = measure.phase_margin(measure.column(data, "frequency"), gain)
+    return {"pm_deg": margin, "fc_mhz": crossover / 1e6}
+
+
 def idd():
     data = table("idd.txt")
     return {"idd_ma": -measure.mean_over_periods(measure.column(data, "time"), measure.column(data, "isup"), CARRIER, 1) * 1e3}
@@ -172,8 +180,8 @@ def function():
             "release_phase_deg": measure.worst(phases)}
 
 
-BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
-MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv"], "gain": ["err_pct", "casc_margin_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"],
+BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "vboot_loop": vboot_loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
+MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv"], "gain": ["err_pct", "casc_margin_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"], "vboot_loop": ["pm_deg"],
                 "idd": ["idd_ma"], "startup": ["t_start_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv"]}
 
 

@@ -138,8 +138,41 @@ xdiode_pr5 vbpr  vbpr  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=2
 *  vboot buffer
 * --------------------------------------------------------------------------
 
-* TEMPORARY STUB, replaced by the transistor buffer before this lands
-evboot_stub  vboot  vss  vcm  vss  1
+* Unity-gain copy of vcm for the isolated pwells on the inputs. vcm sees only
+* the pair's gate. The wells' junctions to the deep nwell leak into vboot.
+
+* tail
+xboot_tail   boot_tail  vbp       vdd        vdd        sky130_fd_pr__pfet_01v8_lvt  w=12  l=2
++ ad=3.48  as=3.48  pd=25.16  ps=25.16
+* one unit of xmp_diode, 5 uA at tt and 2.9 uA at ss_cold, where it keeps
+* 0.14 V above its Vdsat under the pair
+
+* lvt pair, wells on their common source
+xboot_inp    boot_mir   vcm       boot_tail  boot_tail  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1
++ ad=5.8  as=5.8  pd=40.58  ps=40.58
+* wide for weak inversion, Vsg 0.66 V at ss_cold against 0.77 V at w=8 l=2
+xboot_inn    vboot      vbsense   boot_tail  boot_tail  sky130_fd_pr__pfet_01v8_lvt  w=20  l=1
++ ad=5.8  as=5.8  pd=40.58  ps=40.58
+* matched to xboot_inp
+
+* mirror load
+xboot_mdiode boot_mir   boot_mir  vss        vss        sky130_fd_pr__nfet_01v8      w=4   l=4
++ ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Vgs near 0.7 V, so both sides sit at about vboot's Vds and the systematic
+* offset stays within 1 mV (2.4 mV at l=2)
+xboot_mout   vboot      boot_mir  vss        vss        sky130_fd_pr__nfet_01v8      w=4   l=4
++ ad=1.16  as=1.16  pd=8.58  ps=8.58
+* matched to xboot_mdiode
+
+* compensation
+xboot_comp   vboot      vss       sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+* about 0.8 pF. It keeps the crossover under 10 MHz, below the mirror pole,
+* when the wells are light: 79 deg against 65 deg with 30 fF of load.
+
+* wire loads
+cwire_boot_tail  boot_tail  vss  3f
+cwire_boot_mir   boot_mir   vss  3f
+cwire_vboot      vboot      vss  20f
 
 * --------------------------------------------------------------------------
 *  Wire loads
