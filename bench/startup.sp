@@ -25,6 +25,12 @@ xcore  vdd 0 inp inn outp outn outp outn vcm ibp_core ibpc ibn ibnc  felpre_core
 clp    outp  0  2p
 cln    outn  0  2p
 
+* vboot load
+* The isolated pwells' junctions to their deep nwell on vdd, about 0.3 pF in
+* all, with their leakage at 105 C.
+cwells  vboot  vdd    0.3p
+iwells  vdd    vboot  1n
+
 * Gear integration, because trapezoidal ringing on the stiff bias lines shows up
 * as a false 20% swing of the meter current.
 .option gmin=1e-15 method=gear
@@ -35,5 +41,5 @@ cln    outn  0  2p
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.txt v(vdd) i(vibp)
+wrdata startup.txt v(vdd) i(vibp) v(vboot) v(vcm)
 .endc

@@ -233,6 +233,28 @@ def start_time(time, supply, current, supply_final, floor):
     return max(0.0, float(settle - time[reached[0]]))
 
 
+def settle_time(time, supply, value, target, band, supply_final):
+    """max(0, t_in - t90): t90 when the supply first reaches 90% of its final value,
+    t_in the time from which |value - target| stays within band to the end of the run.
+
+    A value outside the band at the end never settled and gets the whole run after t90.
+    """
+    time, supply, value = (np.asarray(item, float) for item in (time, supply, value))
+    target = np.broadcast_to(np.asarray(target, float), time.shape)
+    if len(time) < 4 or np.any(np.diff(time) < 0):
+        raise MeasureError("the time column is too short or not increasing")
+    if not band > 0:
+        raise MeasureError("the band must be positive")
+    reached = np.flatnonzero(supply >= 0.9 * supply_final)
+    if len(reached) == 0:
+        raise MeasureError("the supply never reaches 90% of its final value")
+    outside = np.flatnonzero(np.abs(value - target) > band)
+    if len(outside) and outside[-1] == len(time) - 1:
+        return float(time[-1] - time[reached[0]])
+    settle = time[0] if len(outside) == 0 else time[outside[-1] + 1]
+    return max(0.0, float(settle - time[reached[0]]))
+
+
 def zero_crossing(level, mean_current):
     """The level where the mean current passes through zero, interpolated; exactly one sign change."""
     level, mean_current = np.asarray(level, float), np.asarray(mean_current, float)

@@ -22,6 +22,8 @@ REFERENCE = 0.7
 GUARD_MV = 20.0
 # current that the startup bench meters on ibp at tt
 DESIGN_CURRENT = 40e-6
+# vboot settles once within this of vcm
+BOOT_BAND = 5e-3
 
 
 def folder():
@@ -137,9 +139,11 @@ def idd():
 def startup():
     data = table("startup.txt")
     supply = measure.column(data, "v(vdd)")
-    start = measure.start_time(measure.column(data, "time"), supply, measure.column(data, "i(vibp)"),
-                               supply[-1], 0.2 * DESIGN_CURRENT)
-    return {"t_start_us": start * 1e6}
+    time = measure.column(data, "time")
+    start = measure.start_time(time, supply, measure.column(data, "i(vibp)"), supply[-1], 0.2 * DESIGN_CURRENT)
+    boot = measure.settle_time(time, supply, measure.column(data, "v(vboot)"), measure.column(data, "v(vcm)"),
+                               BOOT_BAND, supply[-1])
+    return {"t_start_us": start * 1e6, "t_vboot_us": boot * 1e6}
 
 
 def rectify():
@@ -182,7 +186,7 @@ def function():
 
 BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "vboot_loop": vboot_loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
 MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv"], "gain": ["err_pct", "casc_margin_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"], "vboot_loop": ["pm_deg"],
-                "idd": ["idd_ma"], "startup": ["t_start_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv"]}
+                "idd": ["idd_ma"], "startup": ["t_start_us", "t_vboot_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv"]}
 
 
 def main(arguments):

@@ -228,6 +228,46 @@ def test_start_time_needs_the_supply_to_rise():
         measure.start_time(time, 0.5 * supply, current, 1.8, 2e-6)
 
 
+def approach(step, tau=0.5e-6, start=2e-6):
+    time = np.linspace(0, 30e-6, 30001)
+    supply = np.clip((time - 1e-6) / 1e-6, 0, 1) * 1.8
+    return time, supply, 0.7 + step * np.where(time > start, np.exp(-(time - start) / tau), 1.0)
+
+
+@pytest.mark.parametrize("step", [-0.7, 0.7])
+def test_settle_time_of_an_exponential(step):
+    time, supply, value = approach(step)
+    expected = 2e-6 + 0.5e-6 * math.log(0.7 / 5e-3) - 1.9e-6
+    assert measure.settle_time(time, supply, value, 0.7, 5e-3, 1.8) == pytest.approx(expected, abs=2e-9)
+
+
+def test_settle_time_follows_a_moving_target():
+    time, supply, value = approach(-0.7)
+    target = 0.7 + 0.01 * (time > 20e-6)
+    assert measure.settle_time(time, supply, value + 0.01 * (time > 20e-6), target, 5e-3, 1.8) == pytest.approx(
+        2e-6 + 0.5e-6 * math.log(0.7 / 5e-3) - 1.9e-6, abs=2e-9)
+    assert measure.settle_time(time, supply, value, target, 5e-3, 1.8) == pytest.approx(30e-6 - 1.9e-6, abs=2e-9)
+
+
+def test_settle_time_counts_the_last_exit_from_the_band():
+    time, supply, value = approach(-0.7)
+    value = value + 0.02 * ((time > 10e-6) & (time < 12e-6))
+    assert measure.settle_time(time, supply, value, 0.7, 5e-3, 1.8) == pytest.approx(12e-6 - 1.9e-6, abs=2e-9)
+
+
+def test_settle_time_outside_at_the_end_is_the_run():
+    time, supply, value = approach(-0.7, tau=1.0)
+    assert measure.settle_time(time, supply, value, 0.7, 5e-3, 1.8) == pytest.approx(30e-6 - 1.9e-6, abs=2e-9)
+
+
+def test_settle_time_needs_the_supply_to_rise_and_a_band():
+    time, supply, value = approach(-0.7)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, 0.5 * supply, value, 0.7, 5e-3, 1.8)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, supply, value, 0.7, 0.0, 1.8)
+
+
 def test_zero_crossing_of_a_line():
     level = np.arange(0.5, 0.9001, 0.02)
     assert measure.zero_crossing(level, 1e-12 * (level - 0.723)) == pytest.approx(0.723, abs=1e-9)

@@ -107,11 +107,15 @@ def test_missing_table_fails(tmp_path, monkeypatch, capsys):
     assert figures == {"flat_db": "failed", "bw_khz": "failed"}
 
 
-def startup_folder(folder, final):
+def startup_folder(folder, final, boot_step=-0.7, boot_tau=0.5e-6, drop=None):
     time = np.linspace(0, 50e-6, 50001)
     supply = np.clip((time - 1e-6) / 1e-6, 0, 1) * 1.8
     current = -final * np.where(time > 4e-6, 1 - np.exp(-(time - 4e-6) / 1e-6), 0)
-    write_table(folder / "startup.txt", {"time": time, "v(vdd)": supply, "i(vibp)": current})
+    reference = 0.7 + 1e-4 * np.sin(2 * math.pi * time / 10e-6)
+    boot = reference + boot_step * np.where(time > 2e-6, np.exp(-(time - 2e-6) / boot_tau), 1.0)
+    columns = {"time": time, "v(vdd)": supply, "i(vibp)": current, "v(vboot)": boot, "v(vcm)": reference}
+    columns.pop(drop, None)
+    write_table(folder / "startup.txt", columns)
 
 
 def test_startup_from_a_table(tmp_path, monkeypatch, capsys):
@@ -125,6 +129,28 @@ def test_startup_at_a_twentieth_of_its_current_fails_its_row(tmp_path, monkeypat
     code, figures = run(monkeypatch, tmp_path, "startup", capsys)
     assert code == 0
     assert float(figures["t_start_us"]) == pytest.approx(50 - 1.9, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [-0.7, 0.7])
+def test_vboot_settles_within_five_millivolts_from_either_side(tmp_path, monkeypatch, capsys, step):
+    startup_folder(tmp_path, 40e-6, boot_step=step)
+    code, figures = run(monkeypatch, tmp_path, "startup", capsys)
+    assert code == 0
+    assert float(figures["t_vboot_us"]) == pytest.approx(2 + 0.5 * math.log(0.7 / 5e-3) - 1.9, abs=0.005)
+
+
+def test_vboot_that_never_settles_gets_the_run(tmp_path, monkeypatch, capsys):
+    startup_folder(tmp_path, 40e-6, boot_tau=1)
+    code, figures = run(monkeypatch, tmp_path, "startup", capsys)
+    assert float(figures["t_vboot_us"]) == pytest.approx(50 - 1.9, rel=1e-3)
+
+
+@pytest.mark.parametrize("column", ["v(vboot)", "v(vcm)"])
+def test_startup_fails_without_a_vboot_column(tmp_path, monkeypatch, capsys, column):
+    startup_folder(tmp_path, 40e-6, drop=column)
+    code, figures = run(monkeypatch, tmp_path, "startup", capsys)
+    assert code == 1
+    assert figures == {"t_start_us": "failed", "t_vboot_us": "failed"}
 
 
 def test_rectify_from_a_table(tmp_path, monkeypatch, capsys):
@@ -260,5 +286,58 @@ def test_core_loop_with_the_current_sign_swapped_moves(tmp_path, monkeypatch, ca
 
 def test_core_loop_fails_without_its_table(tmp_path, monkeypatch, capsys):
     code, figures = run(monkeypatch, tmp_path, "core_loop", capsys)
+    assert code == 1
+    assert figures["pm_deg"] == "failed"
+
+
+# -----------------------------------------------------------------------------
+#  vboot buffer loop
+# -----------------------------------------------------------------------------
+
+def two_pole_margin(second_pole):
+    """Margin and crossover of loop_folder's loop: two poles and the 2 kOhm driver into 2 pF."""
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        load = 1 / (2j * math.pi * middle * 2e-12)
+        gain = 1000.0 / (1 + 1j * middle / 1e3) / (1 + 1j * middle / second_pole) * load / (load + 2e3)
+        low, high = (middle, high) if abs(gain) > 1 else (low, middle)
+    return 180 + math.degrees(np.angle(gain)), middle
+
+
+def vboot_folder(folder, second_pole, sign=1, guard_mv=0.4):
+    loop_folder(folder, second_pole, sign)
+    (folder / "loop_dm.txt").rename(folder / "vboot_loop.txt")
+    (folder / "run.log").write_text(f"in_dc_err_mv = {guard_mv}\n")
+
+
+@pytest.mark.parametrize("second_pole", [1e6, 4e6])
+def test_vboot_loop_margin_of_two_poles(tmp_path, monkeypatch, capsys, second_pole):
+    vboot_folder(tmp_path, second_pole)
+    code, figures = run(monkeypatch, tmp_path, "vboot_loop", capsys)
+    margin, crossover = two_pole_margin(second_pole)
+    assert code == 0
+    assert float(figures["pm_deg"]) == pytest.approx(margin, abs=0.3)
+    assert float(figures["fc_mhz"]) == pytest.approx(crossover / 1e6, rel=0.01)
+
+
+def test_vboot_loop_with_the_current_sign_swapped_moves(tmp_path, monkeypatch, capsys):
+    vboot_folder(tmp_path, 1e6)
+    code, right = run(monkeypatch, tmp_path, "vboot_loop", capsys)
+    vboot_folder(tmp_path, 1e6, sign=-1)
+    code, swapped = run(monkeypatch, tmp_path, "vboot_loop", capsys)
+    assert swapped["pm_deg"] == "failed" or abs(float(swapped["pm_deg"]) - float(right["pm_deg"])) > 1
+
+
+def test_vboot_loop_gives_no_value_past_the_input_guard(tmp_path, monkeypatch, capsys):
+    vboot_folder(tmp_path, 4e6, guard_mv=25)
+    code, figures = run(monkeypatch, tmp_path, "vboot_loop", capsys)
+    assert code == 1
+    assert figures["pm_deg"] == "failed"
+
+
+def test_vboot_loop_fails_without_its_table(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("in_dc_err_mv = 0.4\n")
+    code, figures = run(monkeypatch, tmp_path, "vboot_loop", capsys)
     assert code == 1
     assert figures["pm_deg"] == "failed"
