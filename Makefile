@@ -47,9 +47,9 @@ typical: deps build
 signoff: deps build
 	signoff run $(CONFIG) -j $$(nproc)
 
-# shortest bench of each block at the range crossings, outside CI
+# block benches and the function bench at the range crossings, outside CI
 crossings: deps build
-	signoff sim crossings/felpre.toml loop startup gain rectify -j 2
+	signoff sim crossings/felpre.toml loop startup gain rectify function -j 2
 
 # control logic around the model, and its OpenROAD flow
 logic: deps

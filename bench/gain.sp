@@ -25,6 +25,27 @@ xcasp   casdp  casg  cassp  0  sky130_fd_pr__nfet_01v8  w=20  l=0.5
 xcasn   casdn  casg  cassn  0  sky130_fd_pr__nfet_01v8  w=20  l=0.5
 + ad=5.8  as=5.8  pd=40.58  ps=40.58
 
+* Output stack margin probes
+* One finger of the sinks, driven by copies of its gate and drain voltages,
+* gives their Vdsat without loading them. The PMOS stack's middle node lies
+* inside the drawn OTA, so a one-tenth copy of the whole stack, with its gates
+* and output copied, stands in for it.
+esinkg   sinkg  0  xdut.xopen.ibn   0  1
+esrcg    srcg   0  xdut.xopen.ibp   0  1
+epcasg   pcasg  0  xdut.xopen.ibpc  0  1
+xsinkpp  cassp  sinkg  0     0    sky130_fd_pr__nfet_01v8      w=24  l=4
++ ad=6.96  as=6.96   pd=48.58  ps=48.58
+xsinkpn  cassn  sinkg  0     0    sky130_fd_pr__nfet_01v8      w=24  l=4
++ ad=6.96  as=6.96   pd=48.58  ps=48.58
+xsrcpp   topp   srcg   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=30  l=3
++ ad=8.7   as=8.7    pd=60.58  ps=60.58
+xsrcpn   topn   srcg   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=30  l=3
++ ad=8.7   as=8.7    pd=60.58  ps=60.58
+xpcaspp  casdp  pcasg  topp  vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1  nf=2
++ ad=5.8   as=11.6   pd=41.16  ps=82.32
+xpcaspn  casdn  pcasg  topn  vdd  sky130_fd_pr__pfet_01v8_lvt  w=40  l=1  nf=2
++ ad=5.8   as=11.6   pd=41.16  ps=82.32
+
 .control
 op
 let in_dc_err_mv = 1000*max(abs(v(inp)-v(vcm)), abs(v(inn)-v(vcm)))
@@ -32,6 +53,13 @@ print in_dc_err_mv
 
 save outp outn sp_src sn_src cfout cfin vcfin#branch cassp cassn casdp casdn
 save @m.xcasp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
+
+* stack margin probes
+save vdd topp topn
+save @m.xsinkpp.msky130_fd_pr__nfet_01v8[vdsat] @m.xsinkpn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsrcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xsrcpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xpcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpcaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
 tran 0.1u 148.148u 0 0.1u
 set wr_singlescale
 set wr_vecnames
@@ -46,4 +74,16 @@ let stackn = v(cassn)+@m.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
 let casp = v(casdp)-stackp
 let casn = v(casdn)-stackn
 wrdata gain.txt vout vsrc vcf icf vsinkp vsinkn stackp stackn casp casn
+
+* least Vds - Vdsat over the last two carrier periods, NMOS cascodes above
+let sinkm = min(v(cassp)-@m.xsinkpp.msky130_fd_pr__nfet_01v8[vdsat], v(cassn)-@m.xsinkpn.msky130_fd_pr__nfet_01v8[vdsat])
+let srcm = min(v(vdd)-v(topp)-abs(@m.xsrcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), v(vdd)-v(topn)-abs(@m.xsrcpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let pcasm = min(v(topp)-v(casdp)-abs(@m.xpcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), v(topn)-v(casdn)-abs(@m.xpcaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+meas tran sink_least min sinkm from=74.074u to=148.148u
+meas tran src_least min srcm from=74.074u to=148.148u
+meas tran pcas_least min pcasm from=74.074u to=148.148u
+let sink_margin_mv = 1000*sink_least
+let src_margin_mv = 1000*src_least
+let pcasc_margin_mv = 1000*pcas_least
+print sink_margin_mv src_margin_mv pcasc_margin_mv
 .endc
