@@ -57,7 +57,7 @@ foreach k {1 2 3 4} {
 }
 set bnr [fet xbnr nfet_01v8 24 4 2 $x $y_nrail top]
 set x [expr {[unit_x $bnr right] + $group_gap}]
-set bnc [fet xbnc nfet_01v8 4 0.5 1 $x $y_nrail top]
+set bnc [fet xbnc nfet_01v8 3.4 0.5 1 $x $y_nrail top]
 
 lassign [dict get $bn(1) diff] dy1
 set y_nbm  [expr {$dy1 + 1.3}]
@@ -137,7 +137,7 @@ foreach k {1 2 3 4} {
 }
 set bpr [ptop xbpr 30 3 2 $x]
 set x [expr {[unit_x $bpr right] + $group_gap}]
-set bpc [ptop xbpc 3 1 1 $x]
+set bpc [ptop xbpc 4.5 1 1 $x]
 
 lassign [dict get $bp(1) diff] - dy2
 set y_pbm  [expr {$dy2 - 1.3}]

@@ -48,9 +48,11 @@ xbpk4    ibp    ibpc   pbm    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=1    nf
 * twice one unit of xsrcp, triode, sets the sources' Vsd
 xbpr     pcr    ibp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=60    l=3    nf=2
 + ad=8.7     as=17.4    pd=61.16   ps=122.32
-* 13 times the cascode density, source Vsd near 0.28 V
-xbpc     ibpc   ibpc   pcr    vdd  sky130_fd_pr__pfet_01v8_lvt w=3     l=1    nf=1
-+ ad=0.87    as=0.87    pd=7.16    ps=7.16
+* Nine times the cascode density. At ff_hot and 1.62 V with the outputs at
+* 0.25 and 1.15 V, the sources keep 23 mV and the cascodes 16 mV above
+* Vdsat; at 13 times the cascodes were 37 mV into triode.
+xbpc     ibpc   ibpc   pcr    vdd  sky130_fd_pr__pfet_01v8_lvt w=4.5   l=1    nf=1
++ ad=1.305   as=1.305   pd=9.58    ps=9.58
 
 * --------------------------------------------------------------------------
 *  NMOS bias diodes, 40 uA on ibn
@@ -83,10 +85,11 @@ xbnk4    ibn    ibnc   nbm    vss  sky130_fd_pr__nfet_01v8    w=36    l=0.5  nf=
 * two units of xsinkp, triode, sets the sinks' Vds
 xbnr     ncr    ibn    vss    vss  sky130_fd_pr__nfet_01v8    w=48    l=4    nf=2
 + ad=6.96    as=13.92   pd=49.16   ps=98.32
-* Nine times the cascode density. The sinks then sit at 0.135 V at tt and
-* at their Vdsat at ff_hot, which leaves the cascodes saturated down to a
-* 0.25 V output at ff_hot (0.30 V with the old half width).
-xbnc     ibnc   ibnc   ncr    vss  sky130_fd_pr__nfet_01v8    w=4     l=0.5  nf=1
-+ ad=1.16    as=1.16    pd=8.58    ps=8.58
+* Ten and a half times the cascode density. At ff_hot and 1.62 V with the
+* outputs at 0.25 and 1.15 V, the sinks keep 3 mV and the cascodes 4 mV
+* above Vdsat, which is all that the low-side stack has there; at nine times
+* the sinks were 10 mV short.
+xbnc     ibnc   ibnc   ncr    vss  sky130_fd_pr__nfet_01v8    w=3.4   l=0.5  nf=1
++ ad=0.986   as=0.986   pd=7.38    ps=7.38
 
 .ends felpre_core
