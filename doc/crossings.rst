@@ -1,5 +1,5 @@
 .. ==========================================================================
-..  crossings.rst      block benches at the range crossings
+..  crossings.rst      benches at the range crossings
 .. ==========================================================================
 
 felpre at the range crossings
@@ -11,9 +11,9 @@ felpre at the range crossings
 The five sign-off corners pair slow transistors with the low supply and fast
 transistors with the high supply, and the passives follow the transistors.
 The specification's ranges (1.62 to 1.98 V, -40 to 105 C, no trim) also
-allow the crossings below, at which the shortest bench of each block was run
-once, outside CI. The configuration is crossings/felpre.toml, and
-``make crossings`` runs it.
+allow the crossings below, at which the shortest bench of each block and the
+whole circuit's function bench are run outside CI. The configuration is
+crossings/felpre.toml, and ``make crossings`` runs it.
 
 The four corners are given in the table below.
 
@@ -51,7 +51,9 @@ The four corners are given in the table below.
 ---------
 
 Each block is judged by the bench that [[cell]] names for it in
-signoff/felpre.toml, with the rows and limits of the specification.
+signoff/felpre.toml, with the rows and limits of the specification. The
+function bench joins them because only it releases the reset at the
+carrier's peak, which takes the outputs to the edges of their band.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +74,20 @@ signoff/felpre.toml, with the rows and limits of the specification.
    * - felpre_pseudores
      - rectify
      - rectify, ten fixed-seed mismatch samples
+   * - felpre with felpre_ctrl
+     - function
+     - function, vocm
 
 3 Results
 ---------
 
-Every row holds at every crossing, and no block stopped working. The table
-gives each figure against its limit (schematic, the worst of both ranges for
-pm_cm, of both ramps for startup and of the ten samples for rectify).
+Every row holds at every crossing, and no block stopped working. The
+figures come from one run of ``make crossings``, which is
+``signoff sim crossings/felpre.toml loop startup gain rectify function -j 2``
+at the four corners of section 1, with the drawn core's extraction and the
+other blocks on their schematics. The table gives each figure against its
+limit (the worst of both ranges for pm_cm, of both ramps for startup and of
+the ten samples for rectify).
 
 .. list-table::
    :header-rows: 1
@@ -93,61 +102,110 @@ pm_cm, of both ramps for startup and of the ten samples for rectify).
    * - pm_2p
      - at least 55 deg
      - 78.4
-     - 80.7
+     - 80.6
      - 79.1
-     - 79.5
+     - 79.4
    * - pm_4p
      - at least 55 deg
-     - 70.4
-     - 75.9
-     - 76.8
-     - 71.3
+     - 70.0
+     - 75.6
+     - 76.7
+     - 70.8
    * - pm_cm
      - at least 55 deg
-     - 64.9
-     - 63.0
-     - 61.7
-     - 65.8
+     - 65.4
+     - 62.7
+     - 62.0
+     - 65.5
    * - startup
      - at most 20 us
-     - 0.61
-     - 0.28
-     - 0.64
-     - 0.51
+     - 0.63
+     - 0.38
+     - 0.67
+     - 0.56
    * - gain_2p
      - at most 2 %
-     - 0.28
-     - 0.60
-     - 0.36
-     - 0.45
+     - 0.30
+     - 0.57
+     - 0.37
+     - 0.43
    * - gain_4p
      - at most 2 %
-     - 0.20
-     - 0.40
-     - 0.24
-     - 0.31
+     - 0.21
+     - 0.37
+     - 0.25
+     - 0.29
    * - rectify
      - at most 50 mV
-     - 19.0
-     - 20.6
-     - 23.8
-     - 18.0
+     - 20.8
+     - 24.4
+     - 28.6
+     - 22.2
+   * - function
+     - at most 2 %
+     - 0.24
+     - 0.80
+     - 0.35
+     - 0.45
+   * - vocm
+     - at most 20 mV
+     - 4.13
+     - 0.77
+     - 0.07
+     - 3.64
 
-The nearest approach to a limit is the common-mode margin of 61.7 degrees
-at ss_cold_rc_low, against 60.4 degrees at ff_cold in the sign-off run. The
-least sink Vds of the gain bench is 109 mV at ss_cold_hv, close to the
-107 mV of ss_cold. The inputs stay within 10.2 mV of vcm at every crossing,
-the largest at ff_hot_lv in the 4 pF range.
+The nearest approach to a limit is the common-mode margin of 62.0 degrees
+at ss_cold_rc_low. The inputs stay within 7.2 mV of vcm at every crossing,
+the largest at ff_hot_lv in the 4 pF range. vboot stays within 5 mV of vcm
+from at most 0.13 us after the supply reaches 90% (t_vboot_us of the same
+startup runs).
 
-4 Commands
-----------
+4 Output stacks
+---------------
 
-The figures come from one run of the configuration, with its rows on two
-cores::
+The gain bench prints the least margin (Vds - Vdsat) of each device of the
+output stacks over two carrier periods. The table below gives the worse of
+both ranges from the run of section 3.
 
-    signoff run crossings/felpre.toml --only spec -j 2
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 16 16
 
-That run also judges the rows of signoff/pending, which are written for
-signoff/felpre.toml and have no bench here, so its verdict is FAIL on those
-alone. ``make crossings`` therefore runs the same benches through
-``signoff sim``, which prints every figure and each row's verdict.
+   * - Margin (mV)
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - sinks (sink_margin_mv)
+     - 38.3
+     - 11.0
+     - 35.0
+     - 21.4
+   * - NMOS cascodes (casc_margin_mv)
+     - 369.0
+     - 221.6
+     - 306.8
+     - 294.5
+   * - PMOS sources (src_margin_mv)
+     - 37.5
+     - 32.2
+     - 33.0
+     - 36.0
+   * - PMOS cascodes (pcasc_margin_mv)
+     - 861.6
+     - 238.3
+     - 432.3
+     - 701.8
+
+The gain bench's outputs swing from about 0.47 to 0.92 V. The band that
+binds is the function bench's, where the reset released at the carrier's
+peak takes the outputs to 0.250 and 1.149 V at ff_hot_lv. The triode
+references of the PMOS sources (xbpr, xbpc) and of the sinks (xbnr, xbnc)
+are sized for that band. A copy of bench/function.sp carrying the gain
+bench's probes, which is not kept in the project, was run once at ff_hot_lv
+through ``signoff sim``. Over the two measured carrier periods of each range
+it gave least margins of 3.0 mV for the sinks, 3.6 mV for the NMOS
+cascodes, 22.5 mV for the PMOS sources and 14.8 mV for the PMOS cascodes.
+The low side has only a few millivolts, because the sinks' and cascodes'
+Vdsat leave about 7 mV between them at a 0.25 V output. More needs wider
+sinks or cascodes in the drawn OTA.
