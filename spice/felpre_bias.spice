@@ -144,7 +144,7 @@ xdiode_pr5 vbpr  vbpr  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=2
 * tail
 xboot_tail   boot_tail  vbp       vdd        vdd        sky130_fd_pr__pfet_01v8_lvt  w=12  l=2
 + ad=3.48  as=3.48  pd=25.16  ps=25.16
-* one unit of xmp_diode, 5 uA at tt and 2.9 uA at ss_cold, where it keeps
+* one unit of xmp_diode, 4.6 uA at tt and 2.9 uA at ss_cold, where it keeps
 * 0.14 V above its Vdsat under the pair
 
 * lvt pair, wells on their common source
