@@ -88,10 +88,10 @@ signoff: deps build
 	$(call need,signoff ngspice iverilog vvp yosys openroad klayout)
 	signoff run $(CONFIG) -j $$(nproc)
 
-# shortest bench of each block at the range crossings, outside CI
+# block benches and the function bench at the range crossings, outside CI
 crossings: deps build
 	$(call need,signoff ngspice)
-	signoff sim crossings/felpre.toml loop startup gain rectify -j 2
+	signoff sim crossings/felpre.toml loop startup gain rectify function -j 2
 
 # control logic around the model, and its OpenROAD flow
 # load current that the CMFB holds, outside CI
