@@ -60,11 +60,20 @@ def input_guard():
 # -----------------------------------------------------------------------------
 
 def noise():
+    """Worse of the two probe signs, and each input's conductance with its diffusions."""
     input_guard()
     figures = {}
-    for name, path in (("vno_nv", "noise.txt"), ("vno_cm_nv", "noise_cm.txt")):
+    for name, path in (("vno_pos_nv", "noise_pos.txt"), ("vno_neg_nv", "noise_neg.txt"), ("vno_cm_nv", "noise_cm.txt")):
         data = table(path)
         figures[name] = measure.magnitude_at(measure.column(data, "frequency"), measure.column(data, "onoise_spectrum"), CARRIER) * 1e9
+    figures["vno_nv"] = max(figures["vno_pos_nv"], figures["vno_neg_nv"])
+    path = logged("g_dc_ns")
+    for side in ("p", "n"):
+        diffusions = logged(f"g_fb{side}_ns")
+        if not (path >= 0 and diffusions >= 0):
+            raise MeasureError(f"negative conductance on in{side}: DC path {path:g} nS, diffusions {diffusions:g} nS")
+        figures[f"g_in_ns_{side}"] = path + diffusions
+    figures["g_in_ns"] = max(figures["g_in_ns_p"], figures["g_in_ns_n"])
     return figures
 
 
@@ -173,7 +182,7 @@ def function():
 
 
 BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
-MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv"], "gain": ["err_pct", "casc_margin_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"],
+MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv", "g_in_ns"], "gain": ["err_pct", "casc_margin_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"],
                 "idd": ["idd_ma"], "startup": ["t_start_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv"]}
 
 

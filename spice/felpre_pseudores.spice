@@ -22,13 +22,87 @@
 + gap1=0.000473    gap2=1110     xoi=10000       xom=10000
 
 * --------------------------------------------------------------------------
+*  Input device, in the vboot well
+* --------------------------------------------------------------------------
+
+* xquiet alone touches in. Its drain m1 is held quiet by xcm1, so at the
+* carrier only its own channel noise reaches in, and the symmetric element
+* behind m1 keeps the rectification of the first generation.
+xquiet  m1  gate_q  in  vboot  sky130_fd_pr__nfet_01v8  w=0.55  l=20
++ ad=0.16  as=0.16  pd=1.13  ps=1.13
+* about a 220th of its replica, 26 GOhm or more at every corner; narrow for
+* a small diffusion on in, l at the model's limit
+
+* replica diode, referred to vboot
+xrepq01  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+* ten short wide units, so the input device runs at a 220th of their density
+xrepq02  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrepq03  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrepq04  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrepq05  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrepq06  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrepq07  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrepq08  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrepq09  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xrepq10  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* feed
+xfeed1_q   feed1_q   vbpr  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+* eight in series for about 0.28 nA at tt, as the element's feeds
+xfeed2_q   feed2_q   vbpr  feed1_q    vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed3_q   feed3_q   vbpr  feed2_q    vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed4_q   feed4_q   vbpr  feed3_q    vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed5_q   feed5_q   vbpr  feed4_q    vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed6_q   feed6_q   vbpr  feed5_q    vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed7_q   feed7_q   vbpr  feed6_q    vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+xfeed8_q   gate_q    vbpr  feed7_q    vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
++ ad=0.435  as=0.435  pd=4.16  ps=4.16
+
+* m1 hold
+xcm1  m1  vboot  sky130_fd_pr__cap_mim_m3_1  w=16  l=16
+* 0.52 pF, 20 MOhm at the carrier against the element's 1 GOhm or more
+
+* reset precharge
+* The feed charges the replicas' gates at tens of millivolts per millisecond,
+* so gate_q and m1 are set to vboot in every reset window. Left alone after
+* power-up they would sit below vboot and forward-bias their diffusions.
+xpre_m1  m1      rst_fb  vboot  vboot  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5
++ ad=0.12  as=0.06  pd=1.0  ps=0.29
+* minimum; shares its vboot diffusion with xpre_q
+xpre_q   gate_q  rst_fb  vboot  vboot  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5
++ ad=0.12  as=0.06  pd=1.0  ps=0.29
+* minimum, sinks the feed's 0.3 nA during reset
+
+* isolated pwell to deep nwell
+* The pwell holds xquiet, its ten replicas and both precharge switches,
+* about 24 x 26 um with its tap margin.
+dwell_q   vboot  vdd  felpre_pw2dn  area=624  pj=100
+
+* --------------------------------------------------------------------------
 *  Series halves
 * --------------------------------------------------------------------------
 
 * Each half is an NMOS in its own isolated pwell with its source on the outer
 * terminal and its drain on mid. The pwell sits on the buffered copy of the
 * terminal, so its junction leaks into the buffer and not into in.
-xhalf_in   mid  gate_in   in   copy_in  sky130_fd_pr__nfet_01v8  w=1.68  l=16
+xhalf_in   mid  gate_in   m1   copy_in  sky130_fd_pr__nfet_01v8  w=1.68  l=16
 + ad=0.244  as=0.487  pd=2.26  ps=4.52  nf=2
 * Vth sigma 0.75 mV against its replica, 42 pA at tt
 * Two fingers share one drain, which halves the junction on mid. Its leakage
@@ -91,7 +165,7 @@ xfeed8_in   gate_in    vbpr  feed7_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=2
 xtail_in    tail_in  vbpr     vdd      vdd      sky130_fd_pr__pfet_01v8      w=50  l=2
 + ad=14.5  as=14.5  pd=101  ps=101
 * about 210 nA at tt
-xpair_a_in  fold_in  in       tail_in  tail_in  sky130_fd_pr__pfet_01v8_lvt  w=8  l=8
+xpair_a_in  fold_in  m1       tail_in  tail_in  sky130_fd_pr__pfet_01v8_lvt  w=8  l=8
 + ad=2.32  as=2.32  pd=17.2  ps=17.2
 * Vth sigma 1.4 mV per device, lvt for headroom at ss_cold
 * The gate area is held down because the pair's own noise reaches in through
@@ -183,9 +257,11 @@ xboot_in   gate_in   copy_in  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 
 * The mid strap load is split between the two terminals. A load to vss
 * alone would break the mirror symmetry about mid.
-cwire_mid_in    mid       in        0.1f
+cwire_mid_in    mid       m1        0.1f
 cwire_mid_out   mid       out       0.1f
 cwire_gate_in   gate_in   vss       5f
+cwire_gate_q    gate_q    vss       5f
+cwire_m1        m1        vss       3f
 cwire_gate_out  gate_out  vss       5f
 cwire_copy_in   copy_in   vss       10f
 cwire_tail_in   tail_in   vss       5f
@@ -193,12 +269,19 @@ cwire_fold_in   fold_in   vss       5f
 cwire_fold_x    fold_x    vss       1f
 cwire_copy_x    copy_x    vss       1f
 cwire_feed1_in   feed1_in   vss       1f
+cwire_feed1_q    feed1_q    vss       1f
 cwire_feed2_in   feed2_in   vss       1f
+cwire_feed2_q    feed2_q    vss       1f
 cwire_feed3_in   feed3_in   vss       1f
+cwire_feed3_q    feed3_q    vss       1f
 cwire_feed4_in   feed4_in   vss       1f
+cwire_feed4_q    feed4_q    vss       1f
 cwire_feed5_in   feed5_in   vss       1f
+cwire_feed5_q    feed5_q    vss       1f
 cwire_feed6_in   feed6_in   vss       1f
+cwire_feed6_q    feed6_q    vss       1f
 cwire_feed7_in   feed7_in   vss       1f
+cwire_feed7_q    feed7_q    vss       1f
 cwire_feed1_out  feed1_out  vss       1f
 cwire_feed2_out  feed2_out  vss       1f
 cwire_feed3_out  feed3_out  vss       1f
