@@ -4,13 +4,18 @@
 * ==========================================================================
 .param vdd=1.8 range4p=0
 .include closed_loop.inc
-.option reltol=1e-4
+.option reltol=1e-4 num_threads=1
+
+* DC path sign probes, 5 fA into each input and then out of it
+iprobep  0  inp  dc 5f
+iproben  0  inn  dc 5f
 
 * feedback capacitance at this corner
 * A copy of one feedback network, input held at 0.7 V, output swung as the real one.
 vcfin   cfin  0  dc 0.7
 vcfout  cfout 0  dc 0.7 sin(0.7 0.2 27k)
-xcf     vdd 0 cfin cfout cfin sel_4p 0  felpre_feedback
+vcfboot cfboot 0 dc 0.7
+xcf     vdd 0 cfin cfout cfboot sel_4p 0  felpre_feedback
 
 * NMOS cascode probes
 * One finger of xncasp or xncasn, driven by copies of the cascode's gate,
@@ -26,15 +31,19 @@ xcasn   casdn  casg  cassn  0  sky130_fd_pr__nfet_01v8  w=20  l=0.5
 + ad=5.8  as=5.8  pd=40.58  ps=40.58
 
 .control
+save outp outn inp inn vcm sp_src sn_src cfout cfin vcfin#branch cassp cassn casdp casdn
+save @m.xcasp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
+* nodes holding a diffusion in a vboot well
+save xdut.vboot xdut.xopen.xfbp.t xdut.xopen.xfbn.t xdut.xopen.xfbp.top xdut.xopen.xfbn.top
+save xdut.xopen.xprp.m1 xdut.xopen.xprn.m1 xdut.xopen.xprp.gate_q xdut.xopen.xprn.gate_q
+set wr_singlescale
+set wr_vecnames
+
+* 5 fA into each input
 op
 let in_dc_err_mv = 1000*max(abs(v(inp)-v(vcm)), abs(v(inn)-v(vcm)))
 print in_dc_err_mv
-
-save outp outn sp_src sn_src cfout cfin vcfin#branch cassp cassn casdp casdn
-save @m.xcasp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.1u 148.148u 0 0.1u
-set wr_singlescale
-set wr_vecnames
 let vout = v(outp)-v(outn)
 let vsrc = v(sp_src)-v(sn_src)
 let vcf = v(cfout)-v(cfin)
@@ -45,5 +54,44 @@ let stackp = v(cassp)+@m.xcasp.msky130_fd_pr__nfet_01v8[vdsat]
 let stackn = v(cassn)+@m.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
 let casp = v(casdp)-stackp
 let casn = v(casdn)-stackn
-wrdata gain.txt vout vsrc vcf icf vsinkp vsinkn stackp stackn casp casn
+let fwd_inp = v(xdut.vboot)-v(inp)
+let fwd_inn = v(xdut.vboot)-v(inn)
+let fwd_tp = v(xdut.vboot)-v(xdut.xopen.xfbp.t)
+let fwd_tn = v(xdut.vboot)-v(xdut.xopen.xfbn.t)
+let fwd_topp = v(xdut.vboot)-v(xdut.xopen.xfbp.top)
+let fwd_topn = v(xdut.vboot)-v(xdut.xopen.xfbn.top)
+let fwd_m1p = v(xdut.vboot)-v(xdut.xopen.xprp.m1)
+let fwd_m1n = v(xdut.vboot)-v(xdut.xopen.xprn.m1)
+let fwd_gatep = v(xdut.vboot)-v(xdut.xopen.xprp.gate_q)
+let fwd_gaten = v(xdut.vboot)-v(xdut.xopen.xprn.gate_q)
+wrdata gain_pos.txt vout vsrc vcf icf vsinkp vsinkn stackp stackn casp casn fwd_inp fwd_inn fwd_tp fwd_tn fwd_topp fwd_topn fwd_m1p fwd_m1n fwd_gatep fwd_gaten
+
+* 5 fA out of each input
+alter iprobep dc = -5f
+alter iproben dc = -5f
+op
+let in_dc_err_mv = 1000*max(abs(v(inp)-v(vcm)), abs(v(inn)-v(vcm)))
+print in_dc_err_mv
+tran 0.1u 148.148u 0 0.1u
+let vout = v(outp)-v(outn)
+let vsrc = v(sp_src)-v(sn_src)
+let vcf = v(cfout)-v(cfin)
+let icf = i(vcfin)
+let vsinkp = v(cassp)
+let vsinkn = v(cassn)
+let stackp = v(cassp)+@m.xcasp.msky130_fd_pr__nfet_01v8[vdsat]
+let stackn = v(cassn)+@m.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
+let casp = v(casdp)-stackp
+let casn = v(casdn)-stackn
+let fwd_inp = v(xdut.vboot)-v(inp)
+let fwd_inn = v(xdut.vboot)-v(inn)
+let fwd_tp = v(xdut.vboot)-v(xdut.xopen.xfbp.t)
+let fwd_tn = v(xdut.vboot)-v(xdut.xopen.xfbn.t)
+let fwd_topp = v(xdut.vboot)-v(xdut.xopen.xfbp.top)
+let fwd_topn = v(xdut.vboot)-v(xdut.xopen.xfbn.top)
+let fwd_m1p = v(xdut.vboot)-v(xdut.xopen.xprp.m1)
+let fwd_m1n = v(xdut.vboot)-v(xdut.xopen.xprn.m1)
+let fwd_gatep = v(xdut.vboot)-v(xdut.xopen.xprp.gate_q)
+let fwd_gaten = v(xdut.vboot)-v(xdut.xopen.xprn.gate_q)
+wrdata gain_neg.txt vout vsrc vcf icf vsinkp vsinkn stackp stackn casp casn fwd_inp fwd_inn fwd_tp fwd_tn fwd_topp fwd_topn fwd_m1p fwd_m1n fwd_gatep fwd_gaten
 .endc

@@ -48,9 +48,25 @@ def logged(name):
         raise MeasureError(f"the run log prints {name} = {found[-1]}") from None
 
 
+def logged_all(name):
+    """Every value that the deck itself printed under name in run.log, in order."""
+    path = folder() / "run.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError:
+        raise MeasureError(f"no run log at {path}") from None
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasureError(f"the run log prints no {name}")
+    try:
+        return [float(value) for value in found]
+    except ValueError:
+        raise MeasureError(f"the run log prints {name} = {', '.join(found)}") from None
+
+
 def input_guard():
-    """Review R5: the inputs must sit within 20 mV of vcm at the operating point."""
-    error = logged("in_dc_err_mv")
+    """Review R5: the inputs must sit within 20 mV of vcm at every operating point of the run."""
+    error = max(logged_all("in_dc_err_mv"))
     if not error <= GUARD_MV:
         raise MeasureError(f"the input DC error is {error:g} mV, over {GUARD_MV:g} mV")
 
@@ -77,9 +93,15 @@ def noise():
     return figures
 
 
-def gain():
-    input_guard()
-    data = table("gain.txt")
+def forward_bias(data, time, end=None):
+    """Largest forward bias over two carrier periods of any fwd_ column (vboot minus the node)."""
+    names = [name for name in data if name.startswith("fwd_")]
+    if not names:
+        raise MeasureError("the table holds no fwd_ column")
+    return max(measure.maximum_over_periods(time, measure.column(data, name), CARRIER, 2, end) for name in names)
+
+
+def gain_run(data):
     time = measure.column(data, "time")
     output = measure.tone(time, measure.column(data, "vout"), CARRIER, 2)
     source = measure.tone(time, measure.column(data, "vsrc"), CARRIER, 2)
@@ -88,9 +110,21 @@ def gain():
     sink = min(measure.minimum_over_periods(time, measure.column(data, name), CARRIER, 2) for name in ("vsinkp", "vsinkn"))
     cascode = min(measure.minimum_over_periods(time, measure.column(data, name), CARRIER, 2) for name in ("casp", "casn"))
     stack = max(measure.maximum_over_periods(time, measure.column(data, name), CARRIER, 2) for name in ("stackp", "stackn"))
-    return {"err_pct": abs(measure.gain_error_pct(output, source, SENSE_FARAD, feedback)),
-            "gain": abs(output) / abs(source), "cf_pf": feedback * 1e12, "sink_vds_min_mv": sink * 1e3,
-            "casc_margin_mv": cascode * 1e3, "stack_min_mv": stack * 1e3}
+    return {"err": measure.gain_error_pct(output, source, SENSE_FARAD, feedback), "gain": abs(output) / abs(source),
+            "cf": feedback, "sink": sink, "cascode": cascode, "stack": stack, "forward": forward_bias(data, time)}
+
+
+def gain():
+    """Both signs of the DC path probe; each figure is the worse of the two runs."""
+    input_guard()
+    runs = [gain_run(table(name)) for name in ("gain_pos.txt", "gain_neg.txt")]
+    return {"err_pct": abs(measure.worst([run["err"] for run in runs])),
+            "err_pos_pct": runs[0]["err"], "err_neg_pct": runs[1]["err"],
+            "gain": runs[0]["gain"], "cf_pf": runs[0]["cf"] * 1e12,
+            "sink_vds_min_mv": min(run["sink"] for run in runs) * 1e3,
+            "casc_margin_mv": min(run["cascode"] for run in runs) * 1e3,
+            "stack_min_mv": max(run["stack"] for run in runs) * 1e3,
+            "forward_bias_mv": max(run["forward"] for run in runs) * 1e3}
 
 
 def ac():
@@ -108,7 +142,7 @@ def psrr():
     frequency = measure.column(data, "frequency")
     signal = measure.magnitude_at(frequency, measure.column(data, "vsig"), CARRIER)
     supply = measure.magnitude_at(frequency, measure.column(data, "vsup"), CARRIER)
-    return {"psrr_db": 20 * math.log10(signal / supply)}
+    return {"psrr_db": 20 * math.log10(signal / supply), "in_dc_mv": max(logged_all("in_dc_err_mv"))}
 
 
 def loop():
@@ -182,7 +216,7 @@ def function():
 
 
 BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
-MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv", "g_in_ns"], "gain": ["err_pct", "casc_margin_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"],
+MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv", "g_in_ns"], "gain": ["err_pct", "casc_margin_mv", "forward_bias_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db", "in_dc_mv"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"],
                 "idd": ["idd_ma"], "startup": ["t_start_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv"]}
 
 
