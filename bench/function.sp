@@ -69,11 +69,15 @@ cln   outn 0 2p
 vcf2in   cf2in  0  dc 0.7
 vcf4in   cf4in  0  dc 0.7
 vcfout   cfout  0  dc 0.7 sin(0.7 0.2 27k)
-xcf2     vdd 0 cf2in cfout cf2in 0   0  felpre_feedback
-xcf4     vdd 0 cf4in cfout cf4in vdd 0  felpre_feedback
+vcfboot  cfboot 0  dc 0.7
+xcf2     vdd 0 cf2in cfout cfboot 0   0  felpre_feedback
+xcf4     vdd 0 cf4in cfout cfboot vdd 0  felpre_feedback
 
 .control
 save outp outn sp_src sn_src rst_fb sel_4p ready cfout cf2in cf4in vcf2in#branch vcf4in#branch
+* nodes holding a diffusion in a vboot well
+save inp inn xdut.vboot xdut.xopen.xfbp.t xdut.xopen.xfbn.t xdut.xopen.xfbp.top xdut.xopen.xfbn.top
+save xdut.xopen.xprp.m1 xdut.xopen.xprn.m1 xdut.xopen.xprp.gate_q xdut.xopen.xprn.gate_q
 tran 20n 230u 0 20n uic
 set wr_singlescale
 set wr_vecnames
@@ -87,4 +91,15 @@ let vcf2 = v(cfout)-v(cf2in)
 let icf4 = i(vcf4in)
 let vcf4 = v(cfout)-v(cf4in)
 wrdata function.txt vout vocm vsrc rst sel ready icf2 vcf2 icf4 vcf4
+let fwd_inp = v(xdut.vboot)-v(inp)
+let fwd_inn = v(xdut.vboot)-v(inn)
+let fwd_tp = v(xdut.vboot)-v(xdut.xopen.xfbp.t)
+let fwd_tn = v(xdut.vboot)-v(xdut.xopen.xfbn.t)
+let fwd_topp = v(xdut.vboot)-v(xdut.xopen.xfbp.top)
+let fwd_topn = v(xdut.vboot)-v(xdut.xopen.xfbn.top)
+let fwd_m1p = v(xdut.vboot)-v(xdut.xopen.xprp.m1)
+let fwd_m1n = v(xdut.vboot)-v(xdut.xopen.xprn.m1)
+let fwd_gatep = v(xdut.vboot)-v(xdut.xopen.xprp.gate_q)
+let fwd_gaten = v(xdut.vboot)-v(xdut.xopen.xprn.gate_q)
+wrdata function_fwd.txt fwd_inp fwd_inn fwd_tp fwd_tn fwd_topp fwd_topn fwd_m1p fwd_m1n fwd_gatep fwd_gaten
 .endc

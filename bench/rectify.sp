@@ -2,8 +2,8 @@
 *  rectify.sp      pseudo-resistor rectification under full carrier swing
 * ==========================================================================
 
-.param vcm=0.7 amp=0.4 fcar=27k
-.option gmin=1e-18 abstol=1e-18
+.param vcm=0.7 amp=0.4 fcar=27k vpoint=0.6
+.option gmin=1e-18 abstol=1e-18 num_threads=1
 .include ../spice/felpre_pseudores.spice
 .include ../spice/felpre_bias.spice
 
@@ -27,29 +27,38 @@ xload_ibnc ibnc ibnc vss vss sky130_fd_pr__nfet_01v8     w=24 l=4
 xdut vdd vss in out vboot vbpr vss felpre_pseudores
 
 * input held at vin
-vin hold 0 dc 0.7
+vin hold 0 dc {vpoint}
 vmeter hold in 0
+
+* m1 starts at the input level
+* m1 is held by its capacitor and settles through the element in about a
+* millisecond, so each run starts it at the input level and reads its drift.
+* The drift is the element's mean current at that level, and xquiet carries
+* none while m1 stays with in.
+.ic v(xdut.m1)={vpoint}
 
 * output carrier
 vcar drive 0 dc {vcm} sin({vcm} {amp} {fcar})
 rsource drive out 1k
 
 .control
-let period = 1/27e3
-* Five levels 50 mV apart cover the 50 mV limit twice over; the mean current
-* is close to linear there, so interpolation between them loses well under 1 mV.
+* Five levels 50 mV apart cover the 50 mV limit twice over; the drift is
+* close to linear there, so interpolation between them loses well under 1 mV.
 let vstart = 0.6
 let vstep  = 0.05
 let count  = 5
-echo "vin imean" > rectify.txt
+echo "vin drift" > rectify.txt
 
 let k = 0
 while k < count
-  let vpoint = vstart + k*vstep
-  alter vin dc = $&vpoint
+  let vlevel = vstart + k*vstep
+  alterparam vpoint = $&vlevel
+  reset
   tran 0.05u 111.111u 0 0.05u
-  meas tran imean avg i(vmeter) from=37.037u to=111.111u
-  echo "$&vpoint $&imean" >> rectify.txt
+  meas tran early avg v(xdut.m1) from=37.037u to=74.074u
+  meas tran late  avg v(xdut.m1) from=74.074u to=111.111u
+  let drift = late - early
+  echo "$&vlevel $&drift" >> rectify.txt
   let k = k + 1
 end
 

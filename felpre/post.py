@@ -179,7 +179,7 @@ def startup():
 
 def rectify():
     data = table("rectify.txt")
-    zero = measure.zero_crossing(measure.column(data, "vin"), measure.column(data, "imean"))
+    zero = measure.zero_crossing(measure.column(data, "vin"), measure.column(data, "drift"))
     return {"rect_mv": abs(zero - REFERENCE) * 1e3}
 
 
@@ -192,9 +192,11 @@ def function():
     releases = measure.falling_edges(time, measure.column(data, "rst"), supply / 2)
     if len(readies) != 2:
         raise MeasureError(f"ready rose {len(readies)} times, not twice (once in each range)")
-    errors, offsets, phases, ranges = [], [], [], []
+    bias = table("function_fwd.txt")
+    errors, offsets, phases, ranges, forwards = [], [], [], [], []
     for start in readies:
         end = start + 2 / CARRIER
+        forwards.append(forward_bias(bias, measure.column(bias, "time"), end))
         four = measure.level_at(time, measure.column(data, "sel"), start) > supply / 2
         ranges.append(four)
         suffix = "4" if four else "2"
@@ -212,12 +214,12 @@ def function():
         raise MeasureError("the windows are not the 2 pF range and then the 4 pF range")
     return {"amp_err_pct": abs(measure.worst(errors)), "vocm_err_mv": abs(measure.worst(offsets)),
             "amp_err_2p_pct": errors[0], "amp_err_4p_pct": errors[1],
-            "release_phase_deg": measure.worst(phases)}
+            "release_phase_deg": measure.worst(phases), "forward_bias_mv": max(forwards) * 1e3}
 
 
 BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
 MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv", "g_in_ns"], "gain": ["err_pct", "casc_margin_mv", "forward_bias_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db", "in_dc_mv"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"],
-                "idd": ["idd_ma"], "startup": ["t_start_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv"]}
+                "idd": ["idd_ma"], "startup": ["t_start_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv", "forward_bias_mv"]}
 
 
 def main(arguments):
