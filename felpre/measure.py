@@ -278,3 +278,20 @@ def phase_from_peak(time, value, frequency, periods, at):
     amplitude = tone(time, value, frequency, periods)
     degrees = math.degrees(2 * math.pi * frequency * at + np.angle(amplitude))
     return (degrees + 180) % 360 - 180
+
+
+def largest_within(magnitude, error, limit):
+    """The largest magnitude, interpolated on a log scale, up to which error stays within limit."""
+    magnitude, error = np.asarray(magnitude, float), np.asarray(error, float)
+    if len(magnitude) < 2 or np.any(magnitude <= 0) or np.any(np.diff(magnitude) <= 0):
+        raise MeasureError("the magnitudes are too few, not positive or not increasing")
+    over = np.flatnonzero(error > limit)
+    if not len(over):
+        raise MeasureError(f"the error stays within {limit:g} up to the largest magnitude, {magnitude[-1]:g}")
+    first = over[0]
+    if first == 0:
+        raise MeasureError(f"the error exceeds {limit:g} already at the smallest magnitude, {magnitude[0]:g}")
+    low, high = np.log(magnitude[first - 1]), np.log(magnitude[first])
+    fraction = (limit - error[first - 1]) / (error[first] - error[first - 1])
+    return float(np.exp(low + fraction * (high - low)))
+

@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .measure import MeasureError
 
@@ -183,6 +185,20 @@ def rectify():
     return {"rect_mv": abs(zero - REFERENCE) * 1e3}
 
 
+def leakage():
+    """Largest external leakage per input, into it and out of it, that keeps the inputs within 20 mV."""
+    input_guard()
+    data = table("leakage.txt")
+    current, error = measure.column(data, "leak_a"), measure.column(data, "err_mv")
+    figures = {}
+    for name, sign in (("leak_in_pa", 1), ("leak_out_pa", -1)):
+        chosen = sign * current > 0
+        order = np.argsort(abs(current[chosen]))
+        figures[name] = measure.largest_within(abs(current[chosen])[order], error[chosen][order], GUARD_MV) * 1e12
+    figures["leak_pa"] = min(figures["leak_in_pa"], figures["leak_out_pa"])
+    return figures
+
+
 def function():
     """Two carrier periods after each rise of ready, one in each range."""
     data = table("function.txt")
@@ -217,9 +233,9 @@ def function():
             "release_phase_deg": measure.worst(phases), "forward_bias_mv": max(forwards) * 1e3}
 
 
-BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
+BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "idd": idd, "startup": startup, "rectify": rectify, "leakage": leakage, "function": function}
 MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv", "g_in_ns"], "gain": ["err_pct", "casc_margin_mv", "forward_bias_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db", "in_dc_mv"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"],
-                "idd": ["idd_ma"], "startup": ["t_start_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv", "forward_bias_mv"]}
+                "idd": ["idd_ma"], "startup": ["t_start_us"], "rectify": ["rect_mv"], "leakage": ["leak_pa"], "function": ["amp_err_pct", "vocm_err_mv", "forward_bias_mv"]}
 
 
 def main(arguments):

@@ -17,7 +17,8 @@ def write_table(path, columns):
     path.write_text(" " + "  ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def gain_folder(folder, output_amplitude, guard_mv=1.5, feedback=2e-12, swap=False, drop=None):
+def gain_folder(folder, output_amplitude, guard_mv=1.5, feedback=2e-12, swap=False, drop=None, output_negative=None,
+                forward=(0.004, 0.002)):
     time = np.linspace(0, 4 / CARRIER, 4001)
     phase = 2 * math.pi * CARRIER * time
     across = 0.2 * np.sin(phase)
@@ -25,22 +26,26 @@ def gain_folder(folder, output_amplitude, guard_mv=1.5, feedback=2e-12, swap=Fal
     margins = [0.30 + 0.10 * np.sin(phase), 0.35 - 0.20 * np.sin(phase)]
     if swap:
         stacks, margins = stacks[::-1], margins[::-1]
-    columns = {
-        "time": time,
-        "vout": output_amplitude * np.sin(phase),
-        "vsrc": 0.8 * np.sin(phase),
-        "vcf": across,
-        "icf": feedback * np.gradient(across, time),
-        "vsinkp": 0.25 + 0.05 * np.sin(phase),
-        "vsinkn": 0.25 - 0.04 * np.sin(phase),
-        "stackp": stacks[0],
-        "stackn": stacks[1],
-        "casp": margins[0],
-        "casn": margins[1],
-    }
-    columns.pop(drop, None)
-    write_table(folder / "gain.txt", columns)
-    (folder / "run.log").write_text(f"in_dc_err_mv = {guard_mv}\n")
+    for name, amplitude, peak in (("gain_pos.txt", output_amplitude, forward[0]),
+                                  ("gain_neg.txt", output_amplitude if output_negative is None else output_negative, forward[1])):
+        columns = {
+            "time": time,
+            "vout": amplitude * np.sin(phase),
+            "vsrc": 0.8 * np.sin(phase),
+            "vcf": across,
+            "icf": feedback * np.gradient(across, time),
+            "vsinkp": 0.25 + 0.05 * np.sin(phase),
+            "vsinkn": 0.25 - 0.04 * np.sin(phase),
+            "stackp": stacks[0],
+            "stackn": stacks[1],
+            "casp": margins[0],
+            "casn": margins[1],
+            "fwd_inp": peak * np.sin(phase),
+            "fwd_gatep": -0.2 + 0 * time,
+        }
+        columns.pop(drop, None)
+        write_table(folder / name, columns)
+    (folder / "run.log").write_text(f"in_dc_err_mv = 0.5\nin_dc_err_mv = {guard_mv}\n")
 
 
 def run(monkeypatch, folder, bench, capsys):
@@ -72,6 +77,56 @@ def test_gain_fails_without_a_cascode_column(tmp_path, monkeypatch, capsys):
     code, figures = run(monkeypatch, tmp_path, "gain", capsys)
     assert code == 1
     assert figures["casc_margin_mv"] == "failed"
+
+
+@pytest.mark.parametrize("amplitudes", [(0.4, 0.392), (0.392, 0.4)])
+def test_gain_takes_the_worse_probe_sign(tmp_path, monkeypatch, capsys, amplitudes):
+    gain_folder(tmp_path, amplitudes[0], output_negative=amplitudes[1])
+    code, figures = run(monkeypatch, tmp_path, "gain", capsys)
+    assert code == 0
+    assert float(figures["err_pct"]) == pytest.approx(2.0, rel=0.01)
+    assert {round(float(figures["err_pos_pct"])), round(float(figures["err_neg_pct"]))} == {0, -2}
+
+
+@pytest.mark.parametrize("forward", [(0.004, 0.030), (0.030, 0.004)])
+def test_gain_forward_bias_is_the_largest_of_both_runs(tmp_path, monkeypatch, capsys, forward):
+    gain_folder(tmp_path, 0.4, forward=forward)
+    code, figures = run(monkeypatch, tmp_path, "gain", capsys)
+    assert code == 0
+    assert float(figures["forward_bias_mv"]) == pytest.approx(30.0, rel=1e-3)
+
+
+def test_gain_forward_bias_of_reverse_biased_nodes_stays_negative(tmp_path, monkeypatch, capsys):
+    gain_folder(tmp_path, 0.4, forward=(-0.05, -0.05), drop="fwd_inp")
+    code, figures = run(monkeypatch, tmp_path, "gain", capsys)
+    assert float(figures["forward_bias_mv"]) == pytest.approx(-200.0, rel=1e-3)
+
+
+def test_gain_fails_without_forward_bias_columns(tmp_path, monkeypatch, capsys):
+    gain_folder(tmp_path, 0.4, drop="fwd_inp")
+    for name in ("gain_pos.txt", "gain_neg.txt"):
+        lines = (tmp_path / name).read_text().splitlines()
+        kept = [index for index, column in enumerate(lines[0].split()) if column != "fwd_gatep"]
+        (tmp_path / name).write_text("\n".join(" ".join(line.split()[k] for k in kept) for line in lines) + "\n")
+    code, figures = run(monkeypatch, tmp_path, "gain", capsys)
+    assert code == 1
+    assert figures["forward_bias_mv"] == "failed"
+
+
+def test_gain_fails_without_the_second_probe_run(tmp_path, monkeypatch, capsys):
+    gain_folder(tmp_path, 0.4)
+    (tmp_path / "gain_neg.txt").unlink()
+    code, figures = run(monkeypatch, tmp_path, "gain", capsys)
+    assert code == 1
+    assert figures["err_pct"] == "failed"
+
+
+def test_gain_guard_reads_every_operating_point(tmp_path, monkeypatch, capsys):
+    gain_folder(tmp_path, 0.4)
+    (tmp_path / "run.log").write_text("in_dc_err_mv = 25\nin_dc_err_mv = 1\n")
+    code, figures = run(monkeypatch, tmp_path, "gain", capsys)
+    assert code == 1
+    assert figures["err_pct"] == "failed"
 
 
 def test_gain_error_is_printed_as_a_size(tmp_path, monkeypatch, capsys):
@@ -129,9 +184,68 @@ def test_startup_at_a_twentieth_of_its_current_fails_its_row(tmp_path, monkeypat
 
 def test_rectify_from_a_table(tmp_path, monkeypatch, capsys):
     level = np.arange(0.5, 0.9001, 0.02)
-    write_table(tmp_path / "rectify.txt", {"vin": level, "imean": 3e-12 * (level - 0.662)})
+    write_table(tmp_path / "rectify.txt", {"vin": level, "drift": -3e-3 * (level - 0.662)})
     code, figures = run(monkeypatch, tmp_path, "rectify", capsys)
     assert float(figures["rect_mv"]) == pytest.approx(38.0, abs=0.01)
+
+
+def test_rectify_fails_on_the_old_column(tmp_path, monkeypatch, capsys):
+    level = np.arange(0.5, 0.9001, 0.02)
+    write_table(tmp_path / "rectify.txt", {"vin": level, "imean": 3e-12 * (level - 0.662)})
+    code, figures = run(monkeypatch, tmp_path, "rectify", capsys)
+    assert code == 1
+    assert figures["rect_mv"] == "failed"
+
+
+def test_psrr_prints_the_input_error_of_the_sample(tmp_path, monkeypatch, capsys):
+    frequency = np.array([26e3, 27e3, 28e3])
+    write_table(tmp_path / "psrr.txt", {"frequency": frequency, "vsig": 0.5 * np.ones(3), "vsup": 5e-4 * np.ones(3)})
+    (tmp_path / "run.log").write_text("in_dc_err_mv = 7.25\n")
+    code, figures = run(monkeypatch, tmp_path, "psrr", capsys)
+    assert code == 0
+    assert float(figures["psrr_db"]) == pytest.approx(60.0, abs=1e-6)
+    assert float(figures["in_dc_mv"]) == pytest.approx(7.25)
+
+
+def test_psrr_fails_with_a_garbled_input_error(tmp_path, monkeypatch, capsys):
+    frequency = np.array([26e3, 27e3, 28e3])
+    write_table(tmp_path / "psrr.txt", {"frequency": frequency, "vsig": 0.5 * np.ones(3), "vsup": 5e-4 * np.ones(3)})
+    (tmp_path / "run.log").write_text("in_dc_err_mv = nan%\n")
+    code, figures = run(monkeypatch, tmp_path, "psrr", capsys)
+    assert code == 1
+    assert figures["in_dc_mv"] == "failed"
+
+
+def leakage_folder(folder, into=3e-12, out_of=1e-12, guard_mv=0.4):
+    magnitude = 0.05e-12 * 10 ** (np.arange(31) / 10)
+    rows = {"leak_a": np.concatenate([-magnitude, magnitude]),
+            "err_mv": np.concatenate([20 * magnitude / out_of, 20 * magnitude / into])}
+    write_table(folder / "leakage.txt", rows)
+    (folder / "run.log").write_text(f"in_dc_err_mv = {guard_mv}\n")
+
+
+@pytest.mark.parametrize("limits", [(3e-12, 1e-12), (1e-12, 3e-12)])
+def test_leakage_in_each_direction(tmp_path, monkeypatch, capsys, limits):
+    leakage_folder(tmp_path, *limits)
+    code, figures = run(monkeypatch, tmp_path, "leakage", capsys)
+    assert code == 0
+    assert float(figures["leak_in_pa"]) == pytest.approx(limits[0] * 1e12, rel=0.01)
+    assert float(figures["leak_out_pa"]) == pytest.approx(limits[1] * 1e12, rel=0.01)
+    assert float(figures["leak_pa"]) == pytest.approx(1.0, rel=0.01)
+
+
+def test_leakage_fails_when_the_sweep_never_reaches_the_limit(tmp_path, monkeypatch, capsys):
+    leakage_folder(tmp_path, into=1e-9)
+    code, figures = run(monkeypatch, tmp_path, "leakage", capsys)
+    assert code == 1
+    assert figures["leak_pa"] == "failed"
+
+
+def test_leakage_fails_without_its_table(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("in_dc_err_mv = 0.4\n")
+    code, figures = run(monkeypatch, tmp_path, "leakage", capsys)
+    assert code == 1
+    assert figures["leak_pa"] == "failed"
 
 
 def test_unknown_bench_is_refused(capsys):
@@ -145,7 +259,8 @@ def test_unknown_bench_is_refused(capsys):
 PEAK_2P, PEAK_4P = 37.8e-6, 37.8e-6 + 3 / CARRIER
 
 
-def function_folder(folder, gain_2p=0.5, gain_4p=0.25, common_2p=0.7, common_4p=0.7, readies=(41e-6, 152.1e-6)):
+def function_folder(folder, gain_2p=0.5, gain_4p=0.25, common_2p=0.7, common_4p=0.7, readies=(41e-6, 152.1e-6),
+                    forward=(0.005, 0.002)):
     time = np.linspace(0, 230e-6, 46001)
     omega = 2 * math.pi * CARRIER
     amplitude = np.where(time < PEAK_4P - 0.25 / CARRIER, 0.8, 1.6)
@@ -159,6 +274,13 @@ def function_folder(folder, gain_2p=0.5, gain_4p=0.25, common_2p=0.7, common_4p=
     reset = np.where((time < PEAK_2P) | ((time > 123e-6) & (time < PEAK_4P)), 1.8, 0.0)
     across = 0.2 * np.sin(omega * time)
     slope = np.gradient(across, time)
+    windows = [(time >= edge - 1e-6) & (time <= edge + 2 / CARRIER + 1e-6) for edge in readies]
+    inside = windows[0] | windows[-1]
+    write_table(folder / "function_fwd.txt", {
+        "time": time,
+        "fwd_inp": np.where(inside, forward[0], 0.3) * np.sin(omega * time),
+        "fwd_m1p": np.where(windows[-1], forward[1], -0.01) + 0 * time,
+    })
     write_table(folder / "function.txt", {
         "time": time, "vout": output, "vsrc": source,
         "vocm": np.where(four, common_4p, common_2p) + 0 * time,
@@ -196,6 +318,22 @@ def test_function_gain_of_half_is_not_a_quarter(tmp_path, monkeypatch, capsys):
     assert float(figures["amp_err_pct"]) == pytest.approx(50.0, abs=0.1)
 
 
+@pytest.mark.parametrize("forward, expected", [((0.005, 0.002), 5.0), ((0.002, 0.04), 40.0)])
+def test_function_forward_bias_over_the_read_windows_only(tmp_path, monkeypatch, capsys, forward, expected):
+    function_folder(tmp_path, forward=forward)
+    code, figures = run(monkeypatch, tmp_path, "function", capsys)
+    assert code == 0
+    assert float(figures["forward_bias_mv"]) == pytest.approx(expected, rel=0.01)
+
+
+def test_function_fails_without_its_forward_bias_table(tmp_path, monkeypatch, capsys):
+    function_folder(tmp_path)
+    (tmp_path / "function_fwd.txt").unlink()
+    code, figures = run(monkeypatch, tmp_path, "function", capsys)
+    assert code == 1
+    assert figures["forward_bias_mv"] == "failed"
+
+
 def test_function_needs_a_ready_in_each_range(tmp_path, monkeypatch, capsys):
     function_folder(tmp_path, readies=(41e-6,))
     code, figures = run(monkeypatch, tmp_path, "function", capsys)
@@ -203,12 +341,15 @@ def test_function_needs_a_ready_in_each_range(tmp_path, monkeypatch, capsys):
     assert figures["amp_err_pct"] == "failed"
 
 
-def noise_folder(folder, differential, common, skip_common=False):
+def noise_folder(folder, differential, common, skip_common=False, negative=None, log=None):
     frequency = np.logspace(4, 5, 41)
-    write_table(folder / "noise.txt", {"frequency": frequency, "onoise_spectrum": differential * (1 + 1e4 / frequency)})
+    for name, level in (("noise_pos.txt", differential), ("noise_neg.txt", differential if negative is None else negative)):
+        write_table(folder / name, {"frequency": frequency, "onoise_spectrum": level * (1 + 1e4 / frequency)})
     if not skip_common:
         write_table(folder / "noise_cm.txt", {"frequency": frequency, "onoise_spectrum": common * np.ones_like(frequency)})
-    (folder / "run.log").write_text("in_dc_err_mv = 1.5\n")
+    if log is None:
+        log = "g_fbp_ns = 0.007\ng_fbn_ns = 0.004\ng_dc_ns = 0.06\n"
+    (folder / "run.log").write_text("in_dc_err_mv = 1.5\n" + log)
 
 
 def test_noise_reads_each_output_at_the_carrier(tmp_path, monkeypatch, capsys):
@@ -217,6 +358,42 @@ def test_noise_reads_each_output_at_the_carrier(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert float(figures["vno_nv"]) == pytest.approx(40 * (1 + 1 / 2.7), rel=0.01)
     assert float(figures["vno_cm_nv"]) == pytest.approx(220.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels", [(40e-9, 30e-9), (30e-9, 40e-9)])
+def test_noise_takes_the_worse_probe_sign(tmp_path, monkeypatch, capsys, levels):
+    noise_folder(tmp_path, levels[0], 220e-9, negative=levels[1])
+    code, figures = run(monkeypatch, tmp_path, "noise", capsys)
+    assert float(figures["vno_nv"]) == pytest.approx(40 * (1 + 1 / 2.7), rel=0.01)
+    assert float(figures["vno_pos_nv"]) == pytest.approx(levels[0] * 1e9 * (1 + 1 / 2.7), rel=0.01)
+    assert float(figures["vno_neg_nv"]) == pytest.approx(levels[1] * 1e9 * (1 + 1 / 2.7), rel=0.01)
+
+
+@pytest.mark.parametrize("sides, expected", [((0.007, 0.004), 0.067), ((0.004, 0.009), 0.069)])
+def test_noise_input_conductance_per_side(tmp_path, monkeypatch, capsys, sides, expected):
+    noise_folder(tmp_path, 40e-9, 220e-9, log=f"g_fbp_ns = {sides[0]}\ng_fbn_ns = {sides[1]}\ng_dc_ns = 0.06\n")
+    code, figures = run(monkeypatch, tmp_path, "noise", capsys)
+    assert code == 0
+    assert float(figures["g_in_ns_p"]) == pytest.approx(0.06 + sides[0])
+    assert float(figures["g_in_ns_n"]) == pytest.approx(0.06 + sides[1])
+    assert float(figures["g_in_ns"]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("log", ["g_fbp_ns = 0.007\ng_fbn_ns = 0.004\n", "g_fbp_ns = 0.007\ng_fbn_ns = x\ng_dc_ns = 0.06\n",
+                                 "g_fbp_ns = 0.007\ng_fbn_ns = 0.004\ng_dc_ns = -0.06\n"])
+def test_noise_conductance_fails_on_a_missing_or_garbled_line(tmp_path, monkeypatch, capsys, log):
+    noise_folder(tmp_path, 40e-9, 220e-9, log=log)
+    code, figures = run(monkeypatch, tmp_path, "noise", capsys)
+    assert code == 1
+    assert figures["g_in_ns"] == "failed"
+
+
+def test_noise_fails_without_the_second_probe_run(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path, 40e-9, 220e-9)
+    (tmp_path / "noise_neg.txt").unlink()
+    code, figures = run(monkeypatch, tmp_path, "noise", capsys)
+    assert code == 1
+    assert figures["vno_nv"] == "failed"
 
 
 def test_noise_fails_without_the_common_mode_run(tmp_path, monkeypatch, capsys):
