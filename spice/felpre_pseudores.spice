@@ -96,7 +96,7 @@ xpre_q   gate_q  rst_fb  vboot  vboot  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5
 dwell_q   vboot  vdd  felpre_pw2dn  area=624  pj=100
 
 * --------------------------------------------------------------------------
-*  Series halves
+*  Series halves of the symmetric element, m1 to out
 * --------------------------------------------------------------------------
 
 * Each half is an NMOS in its own isolated pwell with its source on the outer
@@ -106,13 +106,13 @@ xhalf_in   mid  gate_in   m1   copy_in  sky130_fd_pr__nfet_01v8  w=1.68  l=16
 + ad=0.244  as=0.487  pd=2.26  ps=4.52  nf=2
 * Vth sigma 0.75 mV against its replica, 42 pA at tt
 * Two fingers share one drain, which halves the junction on mid. Its leakage
-* at 105 C flows only on the half-cycle with out below in.
+* at 105 C flows only on the half-cycle with out below m1.
 xhalf_out  mid  gate_out  out  out      sky130_fd_pr__nfet_01v8  w=1.68  l=16
 + ad=0.244  as=0.487  pd=2.26  ps=4.52  nf=2
 * mirror image of xhalf_in
 
 * --------------------------------------------------------------------------
-*  Gate drive, in side
+*  Gate drive, m1 side
 * --------------------------------------------------------------------------
 
 * replica diode
@@ -139,10 +139,8 @@ xrep10_in  gate_in  gate_in  copy_in  copy_in  sky130_fd_pr__nfet_01v8  w=1.68  
 + ad=0.244  as=0.487  pd=2.26  ps=4.52  nf=2
 
 * feed
-* The input half's channel noise reaches in at the carrier and falls with
-* this current. Eight devices hold the input within 19.9 mV of vcm at ss_hot
-* in the 4 pF range under mismatch, where the switches leak 4.5 pA; nine
-* passed 20 mV in one psrr sample.
+* Eight devices as in the first generation. The element's noise now stops
+* at m1, so its current is no longer a noise lever.
 xfeed1_in   feed1_in   vbpr  vdd        vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 * eight in series for about 0.28 nA at tt, Vth sigma 0.3 mV per chain
@@ -161,14 +159,14 @@ xfeed7_in   feed7_in   vbpr  feed6_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=2
 xfeed8_in   gate_in    vbpr  feed7_in   vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 + ad=0.435  as=0.435  pd=4.16  ps=4.16
 
-* unity buffer copying in
+* unity buffer copying m1
 xtail_in    tail_in  vbpr     vdd      vdd      sky130_fd_pr__pfet_01v8      w=50  l=2
 + ad=14.5  as=14.5  pd=101  ps=101
 * about 210 nA at tt
 xpair_a_in  fold_in  m1       tail_in  tail_in  sky130_fd_pr__pfet_01v8_lvt  w=8  l=8
 + ad=2.32  as=2.32  pd=17.2  ps=17.2
 * Vth sigma 1.4 mV per device, lvt for headroom at ss_cold
-* The gate area is held down because the pair's own noise reaches in through
+* The gate area is held down because the pair's own noise reaches m1 through
 * its gate capacitance.
 xpair_b_in  copy_in  copy_in  tail_in  tail_in  sky130_fd_pr__pfet_01v8_lvt  w=8  l=8
 + ad=2.32  as=2.32  pd=17.2  ps=17.2
