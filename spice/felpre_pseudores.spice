@@ -30,13 +30,13 @@
 * behind m1 keeps the rectification of the first generation.
 xquiet  m1  gate_q  in  vboot  sky130_fd_pr__nfet_01v8  w=0.55  l=20
 + ad=0.16  as=0.16  pd=1.13  ps=1.13
-* about a 220th of its replica, 26 GOhm or more at every corner; narrow for
-* a small diffusion on in, l at the model's limit
+* a 1450th of its replicas' W/L for 26 GOhm or more at every corner (least at
+* ff_cold); narrow for a small diffusion on in, l at the models' 20 um limit
 
 * replica diode, referred to vboot
 xrepq01  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
 + ad=2.32  as=2.32  pd=16.58  ps=16.58
-* ten short wide units, so the input device runs at a 220th of their density
+* ten short wide units, so the input device runs far below their density
 xrepq02  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
 + ad=2.32  as=2.32  pd=16.58  ps=16.58
 xrepq03  gate_q  gate_q  vboot  vboot  sky130_fd_pr__nfet_01v8  w=8  l=2
