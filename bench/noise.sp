@@ -27,7 +27,8 @@ btemp  temp  0  v=temper
 
 * DC path probe
 * A separate pseudo-resistor at the input level, with a bias block of its own,
-* reads its small-signal resistance.
+* reads its small-signal resistance, and its conductance seen from the input,
+* which holds xquiet's own diffusion as well.
 vprin   prin  0  dc 0.7 ac 1
 vprout  prout 0  dc 0.7 ac 0
 xprbias vdd 0 vcm prbp prbpc prbn prbnc prvbpr prboot prboot  felpre_bias

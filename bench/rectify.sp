@@ -27,14 +27,13 @@ xload_ibnc ibnc ibnc vss vss sky130_fd_pr__nfet_01v8     w=24 l=4
 xdut vdd vss in out vboot vbpr vss felpre_pseudores
 
 * input held at vin
-vin hold 0 dc {vpoint}
-vmeter hold in 0
+vin in 0 dc {vpoint}
 
 * m1 starts at the input level
 * m1 is held by its capacitor and settles through the element in about a
 * millisecond, so each run starts it at the input level and reads its drift.
-* The drift is the element's mean current at that level, and xquiet carries
-* none while m1 stays with in.
+* The drift follows the element's mean current at that level, since xquiet
+* carries almost none while m1 stays within millivolts of in.
 .ic v(xdut.m1)={vpoint}
 
 * output carrier
