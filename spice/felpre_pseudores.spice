@@ -77,12 +77,13 @@ xfeed8_q   gate_q    vbpr  feed7_q    vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=20
 
 * m1 hold
 xcm1  m1  vboot  sky130_fd_pr__cap_mim_m3_1  w=16  l=16
-* 0.52 pF, 20 MOhm at the carrier against the element's 1 GOhm or more
+* about 0.5 pF, 11 MOhm at the carrier against the element's 1 GOhm or more
 
 * reset precharge
-* The feed charges the replicas' gates at tens of millivolts per millisecond,
+* The feed charges the replicas' gates at only about 0.2 V per millisecond,
 * so gate_q and m1 are set to vboot in every reset window. Left alone after
-* power-up they would sit below vboot and forward-bias their diffusions.
+* power-up they would start below vboot and forward-bias their diffusions
+* until the feed caught up.
 xpre_m1  m1      rst_fb  vboot  vboot  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5
 + ad=0.12  as=0.06  pd=1.0  ps=0.29
 * minimum; shares its vboot diffusion with xpre_q
