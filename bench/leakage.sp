@@ -11,12 +11,13 @@ ileakp  0  inp  dc 0
 ileakn  0  inn  dc 0
 
 .control
-* Both directions, 0.05 to 50 pA in steps of about 1.26 times.
+* Both directions, 0.05 to 50 pA in steps of about 1.58 times, read between
+* steps on a log scale.
 echo "leak_a err_mv" > leakage.txt
 foreach sign -1 1
   let k = 0
-  while k < 31
-    let current = $sign*0.05e-12*10^(k/10)
+  while k < 16
+    let current = $sign*0.05e-12*10^(k/5)
     alter ileakp dc = $&current
     alter ileakn dc = $&current
     op

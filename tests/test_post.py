@@ -217,7 +217,7 @@ def test_psrr_fails_with_a_garbled_input_error(tmp_path, monkeypatch, capsys):
 
 
 def leakage_folder(folder, into=3e-12, out_of=1e-12, guard_mv=0.4):
-    magnitude = 0.05e-12 * 10 ** (np.arange(31) / 10)
+    magnitude = 0.05e-12 * 10 ** (np.arange(16) / 5)
     rows = {"leak_a": np.concatenate([-magnitude, magnitude]),
             "err_mv": np.concatenate([20 * magnitude / out_of, 20 * magnitude / into])}
     write_table(folder / "leakage.txt", rows)
