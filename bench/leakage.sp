@@ -11,8 +11,7 @@ ileakp  0  inp  dc 0
 ileakn  0  inn  dc 0
 
 .control
-* Both directions, 0.05 to 50 pA in steps of about 1.58 times, read between
-* steps on a log scale.
+* Both directions, 0.05 to 50 pA in steps of about 1.58 times.
 echo "leak_a err_mv" > leakage.txt
 foreach sign -1 1
   let k = 0

@@ -281,7 +281,7 @@ def phase_from_peak(time, value, frequency, periods, at):
 
 
 def largest_within(magnitude, error, limit):
-    """The largest magnitude, interpolated on a log scale, up to which error stays within limit."""
+    """The largest magnitude, interpolated linearly between steps, up to which error stays within limit."""
     magnitude, error = np.asarray(magnitude, float), np.asarray(error, float)
     if len(magnitude) < 2 or np.any(magnitude <= 0) or np.any(np.diff(magnitude) <= 0):
         raise MeasureError("the magnitudes are too few, not positive or not increasing")
@@ -291,7 +291,7 @@ def largest_within(magnitude, error, limit):
     first = over[0]
     if first == 0:
         raise MeasureError(f"the error exceeds {limit:g} already at the smallest magnitude, {magnitude[0]:g}")
-    low, high = np.log(magnitude[first - 1]), np.log(magnitude[first])
+    low, high = magnitude[first - 1], magnitude[first]
     fraction = (limit - error[first - 1]) / (error[first] - error[first - 1])
-    return float(np.exp(low + fraction * (high - low)))
+    return float(low + fraction * (high - low))
 
