@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .measure import MeasureError
 
@@ -50,9 +52,25 @@ def logged(name):
         raise MeasureError(f"the run log prints {name} = {found[-1]}") from None
 
 
+def logged_all(name):
+    """Every value that the deck itself printed under name in run.log, in order."""
+    path = folder() / "run.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError:
+        raise MeasureError(f"no run log at {path}") from None
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasureError(f"the run log prints no {name}")
+    try:
+        return [float(value) for value in found]
+    except ValueError:
+        raise MeasureError(f"the run log prints {name} = {', '.join(found)}") from None
+
+
 def input_guard():
-    """Review R5: the inputs must sit within 20 mV of vcm at the operating point."""
-    error = logged("in_dc_err_mv")
+    """Review R5: the inputs must sit within 20 mV of vcm at every operating point of the run."""
+    error = max(logged_all("in_dc_err_mv"))
     if not error <= GUARD_MV:
         raise MeasureError(f"the input DC error is {error:g} mV, over {GUARD_MV:g} mV")
 
@@ -62,17 +80,32 @@ def input_guard():
 # -----------------------------------------------------------------------------
 
 def noise():
+    """Worse of the two probe signs, and each input's conductance with its diffusions."""
     input_guard()
     figures = {}
-    for name, path in (("vno_nv", "noise.txt"), ("vno_cm_nv", "noise_cm.txt")):
+    for name, path in (("vno_pos_nv", "noise_pos.txt"), ("vno_neg_nv", "noise_neg.txt"), ("vno_cm_nv", "noise_cm.txt")):
         data = table(path)
         figures[name] = measure.magnitude_at(measure.column(data, "frequency"), measure.column(data, "onoise_spectrum"), CARRIER) * 1e9
+    figures["vno_nv"] = max(figures["vno_pos_nv"], figures["vno_neg_nv"])
+    path = logged("g_dc_ns")
+    for side in ("p", "n"):
+        diffusions = logged(f"g_fb{side}_ns")
+        if not (path >= 0 and diffusions >= 0):
+            raise MeasureError(f"negative conductance on in{side}: DC path {path:g} nS, diffusions {diffusions:g} nS")
+        figures[f"g_in_ns_{side}"] = path + diffusions
+    figures["g_in_ns"] = max(figures["g_in_ns_p"], figures["g_in_ns_n"])
     return figures
 
 
-def gain():
-    input_guard()
-    data = table("gain.txt")
+def forward_bias(data, time, end=None):
+    """Largest forward bias over two carrier periods of any fwd_ column (vboot minus the node)."""
+    names = [name for name in data if name.startswith("fwd_")]
+    if not names:
+        raise MeasureError("the table holds no fwd_ column")
+    return max(measure.maximum_over_periods(time, measure.column(data, name), CARRIER, 2, end) for name in names)
+
+
+def gain_run(data):
     time = measure.column(data, "time")
     output = measure.tone(time, measure.column(data, "vout"), CARRIER, 2)
     source = measure.tone(time, measure.column(data, "vsrc"), CARRIER, 2)
@@ -81,9 +114,21 @@ def gain():
     sink = min(measure.minimum_over_periods(time, measure.column(data, name), CARRIER, 2) for name in ("vsinkp", "vsinkn"))
     cascode = min(measure.minimum_over_periods(time, measure.column(data, name), CARRIER, 2) for name in ("casp", "casn"))
     stack = max(measure.maximum_over_periods(time, measure.column(data, name), CARRIER, 2) for name in ("stackp", "stackn"))
-    return {"err_pct": abs(measure.gain_error_pct(output, source, SENSE_FARAD, feedback)),
-            "gain": abs(output) / abs(source), "cf_pf": feedback * 1e12, "sink_vds_min_mv": sink * 1e3,
-            "casc_margin_mv": cascode * 1e3, "stack_min_mv": stack * 1e3}
+    return {"err": measure.gain_error_pct(output, source, SENSE_FARAD, feedback), "gain": abs(output) / abs(source),
+            "cf": feedback, "sink": sink, "cascode": cascode, "stack": stack, "forward": forward_bias(data, time)}
+
+
+def gain():
+    """Both signs of the DC path probe; each figure is the worse of the two runs."""
+    input_guard()
+    runs = [gain_run(table(name)) for name in ("gain_pos.txt", "gain_neg.txt")]
+    return {"err_pct": abs(measure.worst([run["err"] for run in runs])),
+            "err_pos_pct": runs[0]["err"], "err_neg_pct": runs[1]["err"],
+            "gain": runs[0]["gain"], "cf_pf": runs[0]["cf"] * 1e12,
+            "sink_vds_min_mv": min(run["sink"] for run in runs) * 1e3,
+            "casc_margin_mv": min(run["cascode"] for run in runs) * 1e3,
+            "stack_min_mv": max(run["stack"] for run in runs) * 1e3,
+            "forward_bias_mv": max(run["forward"] for run in runs) * 1e3}
 
 
 def ac():
@@ -101,7 +146,7 @@ def psrr():
     frequency = measure.column(data, "frequency")
     signal = measure.magnitude_at(frequency, measure.column(data, "vsig"), CARRIER)
     supply = measure.magnitude_at(frequency, measure.column(data, "vsup"), CARRIER)
-    return {"psrr_db": 20 * math.log10(signal / supply)}
+    return {"psrr_db": 20 * math.log10(signal / supply), "in_dc_mv": max(logged_all("in_dc_err_mv"))}
 
 
 def loop():
@@ -148,8 +193,22 @@ def startup():
 
 def rectify():
     data = table("rectify.txt")
-    zero = measure.zero_crossing(measure.column(data, "vin"), measure.column(data, "imean"))
+    zero = measure.zero_crossing(measure.column(data, "vin"), measure.column(data, "drift"))
     return {"rect_mv": abs(zero - REFERENCE) * 1e3}
+
+
+def leakage():
+    """Largest external leakage per input, into it and out of it, that keeps the inputs within 20 mV."""
+    input_guard()
+    data = table("leakage.txt")
+    current, error = measure.column(data, "leak_a"), measure.column(data, "err_mv")
+    figures = {}
+    for name, sign in (("leak_in_pa", 1), ("leak_out_pa", -1)):
+        chosen = sign * current > 0
+        order = np.argsort(abs(current[chosen]))
+        figures[name] = measure.largest_within(abs(current[chosen])[order], error[chosen][order], GUARD_MV) * 1e12
+    figures["leak_pa"] = min(figures["leak_in_pa"], figures["leak_out_pa"])
+    return figures
 
 
 def function():
@@ -161,9 +220,11 @@ def function():
     releases = measure.falling_edges(time, measure.column(data, "rst"), supply / 2)
     if len(readies) != 2:
         raise MeasureError(f"ready rose {len(readies)} times, not twice (once in each range)")
-    errors, offsets, phases, ranges = [], [], [], []
+    bias = table("function_fwd.txt")
+    errors, offsets, phases, ranges, forwards = [], [], [], [], []
     for start in readies:
         end = start + 2 / CARRIER
+        forwards.append(forward_bias(bias, measure.column(bias, "time"), end))
         four = measure.level_at(time, measure.column(data, "sel"), start) > supply / 2
         ranges.append(four)
         suffix = "4" if four else "2"
@@ -181,12 +242,12 @@ def function():
         raise MeasureError("the windows are not the 2 pF range and then the 4 pF range")
     return {"amp_err_pct": abs(measure.worst(errors)), "vocm_err_mv": abs(measure.worst(offsets)),
             "amp_err_2p_pct": errors[0], "amp_err_4p_pct": errors[1],
-            "release_phase_deg": measure.worst(phases)}
+            "release_phase_deg": measure.worst(phases), "forward_bias_mv": max(forwards) * 1e3}
 
 
-BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "vboot_loop": vboot_loop, "idd": idd, "startup": startup, "rectify": rectify, "function": function}
-MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv"], "gain": ["err_pct", "casc_margin_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"], "vboot_loop": ["pm_deg"],
-                "idd": ["idd_ma"], "startup": ["t_start_us", "t_vboot_us"], "rectify": ["rect_mv"], "function": ["amp_err_pct", "vocm_err_mv"]}
+BENCHES = {"noise": noise, "gain": gain, "ac": ac, "psrr": psrr, "loop": loop, "core_loop": core_loop, "vboot_loop": vboot_loop, "idd": idd, "startup": startup, "rectify": rectify, "leakage": leakage, "function": function}
+MAIN_FIGURES = {"noise": ["vno_nv", "vno_cm_nv", "g_in_ns"], "gain": ["err_pct", "casc_margin_mv", "forward_bias_mv"], "ac": ["flat_db", "bw_khz"], "psrr": ["psrr_db", "in_dc_mv"], "loop": ["pm_deg", "pm_cm_deg"], "core_loop": ["pm_deg"], "vboot_loop": ["pm_deg"],
+                "idd": ["idd_ma"], "startup": ["t_start_us", "t_vboot_us"], "rectify": ["rect_mv"], "leakage": ["leak_pa"], "function": ["amp_err_pct", "vocm_err_mv", "forward_bias_mv"]}
 
 
 def main(arguments):
