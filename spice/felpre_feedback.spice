@@ -47,8 +47,19 @@ xrst_hold  t    rst_b  vboot  vboot  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5
 + ad=0.06  as=0.12  pd=0.29  ps=1.0
 * minimum, holds t against xrst_out's junction leakage only
 
-* The vboot well's junction to the deep nwell (10 x 6 um) leaks into the vboot
-* buffer, not into in, so it is counted in the buffer's load and not drawn here.
+* isolated pwell to deep nwell
+* Four minimum devices with shared diffusions and taps, 10 x 6 um.
+dwell_boot  vboot  vdd  felpre_pw2dn_fb  area=60  pj=32
+
+* The kit's pw2dn diode without its series resistance, as in felpre_pseudores.
+.model felpre_pw2dn_fb d  level=3  tlevc=1  area=1e12
++ cj={sw_pw_dnw_cj*1e-12}                   mj=0.33982     pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj}  mjsw=0.23357   php=0.5348
++ cta=0.0016157    ctp=0.0008    tpb=0.0025003   tphp=0.001675
++ js=1.4693e-017   jsw=7.41e-018   n=1.0791      ik={2.08e-009/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}  ibv=0.00106     trs=0
++ eg=1.17          xti=3.0       tref=30         tcv=0
++ gap1=0.000473    gap2=1110     xoi=10000       xom=10000
 
 * --------------------------------------------------------------------------
 *  Switch drivers

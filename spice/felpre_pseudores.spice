@@ -91,9 +91,10 @@ xpre_q   gate_q  rst_fb  vboot  vboot  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5
 + ad=0.12  as=0.06  pd=1.0  ps=0.29
 * minimum, sinks the feed's 0.3 nA during reset
 
-* The vboot pwell holds xquiet, its ten replicas and both precharge switches,
-* about 24 x 26 um with its tap margin. Its junction to the deep nwell leaks
-* into the vboot buffer, not into in, so it is counted in the buffer's load.
+* isolated pwell to deep nwell
+* The pwell holds xquiet, its ten replicas and both precharge switches,
+* about 24 x 26 um with its tap margin.
+dwell_q   vboot  vdd  felpre_pw2dn  area=624  pj=100
 
 * --------------------------------------------------------------------------
 *  Series halves of the symmetric element, m1 to out
