@@ -18,11 +18,14 @@ across 2 pF loads. The gain Cs/Cf is 0.5 in the 2 pF range and 0.25 in the
 
 The amplifier is a folded-cascode OTA with an lvt PMOS input pair, wells on
 their common source, and a continuous-time CMFB that holds the outputs at the
-0.7 V reference. A bias-controlled MOS pseudo-resistor across each feedback
-capacitor is the DC path, and a constant-gm reference with its own start-up
-biases everything. The control logic felpre_ctrl synchronises the range
-request and opens a feedback reset window after reset and after each range
-change.
+0.7 V reference. A constant-gm reference with its own start-up biases
+everything, and a small buffer beside it copies vcm onto vboot. Every
+isolated pwell that holds a junction on an input sits on vboot, so the
+inputs' junctions carry almost no current. Each input's DC path starts with
+a long NMOS device in such a well, which is the only device of the path on
+the input, and the reset joins each input to its output through a T-switch.
+The control logic felpre_ctrl synchronises the range request and opens a
+feedback reset window after reset and after each range change.
 
 The core (felpre_core: the OTA, the CMFB and their bias diodes) is drawn in
 Magic, and every figure of this sheet comes from simulations of its
@@ -41,17 +44,17 @@ v(outp, outn) = (Cs/Cf) v(sp, sn) at the carrier.
                       sel_4p, rst_fb  (felpre_ctrl, through kit buffers)
                             |
         Cs 1 pF             v
- sp ----||----+------ felpre_feedback (Cf1 2 pF, Cf2 2 pF switched, reset) ----+
-              |------ felpre_pseudores (DC path, bias-controlled) -------------+
-              |                                                                |
-              +-- inp -->+-------------------------------+                     |
-                         |  felpre_core                  |-- outp -------------|--> outp (2 pF)
-              +-- inn -->|  felpre_ota  (folded cascode) |-- outn -------------+--> outn (2 pF)
+ sp ----||----+------ felpre_feedback (Cf1, Cf2, range switches, T-switch reset) --+
+              |------ felpre_pseudores (input device, m1 hold, symmetric element) -+
+              |                 ^ vboot                                            |
+              +-- inp -->+-------------------------------+                         |
+                         |  felpre_core                  |-- outp -----------------|--> outp (2 pF)
+              +-- inn -->|  felpre_ota  (folded cascode) |-- outn -----------------+--> outn (2 pF)
               |          |  felpre_cmfb (senses outputs) |
  sn ----||----+          +-------------------------------+
    (mirror image)               ^ vcm 0.7 V      ^ ibp ibpc ibn ibnc
-                                                 |
-                                            felpre_bias (constant-gm, start-up)
+                                |                |
+                           felpre_bias (constant-gm, start-up, vboot buffer) --> vboot, vbpr
 
 The circuit is divided into the blocks below, one SPICE file each. The
 currents are the blocks' operating points at tt.
@@ -81,17 +84,22 @@ currents are the blocks' operating points at tt.
    * - felpre_bias
      - beta multiplier (K = 4, 5 uA per branch, 19.1 kOhm high_po), start-up
        inverter and kick device, 40 uA outputs on ibp and ibn, 10 uA on ibpc
-       and ibnc, and a leg of about 230 nA that biases the DC paths' feeds
-       and follower tails (vbpr)
+       and ibnc, a leg of about 230 nA that biases the DC paths' feeds and
+       follower tails (vbpr), and the vboot buffer, a unity-gain copy of vcm
+       with a 4.6 uA tail (section 7.2)
    * - felpre_feedback
-     - Cf1 and Cf2, 2 pF MIM each; series, shunt and reset switches, all
-       minimum NMOS; inverters for the gate signals
+     - Cf1 and Cf2, 2 pF MIM each; range switches xjoin and xhold and the
+       reset T-switch (xrst_in, xrst_out, xrst_hold), all NMOS at
+       L = 0.5 um and minimum width but xrst_out; all but xrst_out in a
+       10 x 6 um isolated pwell on vboot; inverters for the gate signals
    * - felpre_pseudores
-     - two NMOS halves (W = 1.68 um, L = 16 um) in isolated p-wells, each
-       biased by a replica of ten copies of itself, fed about 0.28 nA at tt
-       through a chain of eight PMOS devices; the input half's replica and
-       well sit on a unity follower of the input (lvt pair W = 8 um,
-       L = 8 um), the output half's on the output itself; 0.8 pF gate
+     - input device xquiet (W = 0.55 um, L = 20 um) in a 24 x 26 um isolated
+       pwell on vboot, gated from ten replica diodes on vboot with a feed of
+       eight PMOS devices; node m1 held by a 0.5 pF MIM to vboot and
+       precharged during reset; behind m1 the symmetric element of two NMOS
+       halves (W = 1.68 um, L = 16 um) in isolated pwells, each biased by a
+       replica of ten copies of itself, the m1 half's well on a unity
+       follower of m1 (lvt pair W = 8 um, L = 8 um), with 0.8 pF gate
        bootstrap on each side (section 7)
    * - felpre_ctrl
      - synchronisers, 256-cycle window counter, ready delay (rtl/felpre_ctrl.sv)
@@ -119,13 +127,48 @@ The analog top level felpre has the pins below.
      - differential output, common mode at vcm, up to 2 pF load each
    * - vcm
      - input
-     - 0.7 V common-mode reference, gate load only
+     - 0.7 V common-mode reference, gate load only (the CMFB and the vboot
+       buffer)
    * - sel_4p
      - input
      - 1 selects the 4 pF range, 1.8 V CMOS level
    * - rst_fb
      - input
-     - 1 shorts each input to its output
+     - 1 joins each input to its output and sets each DC path's m1 and gate
+       node to vboot
+
+The pins of felpre are those of the first generation. Three of its blocks
+gained ports for vboot, as the table below gives. At the top level
+felpre_bias's vboot and vbsense are joined, and the loop bench of the vboot
+buffer breaks them apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 60
+
+   * - Block
+     - New port
+     - Description
+   * - felpre_bias
+     - vcm
+     - reference input of the vboot buffer, one gate
+   * - felpre_bias
+     - vboot
+     - vboot buffer output
+   * - felpre_bias
+     - vbsense
+     - vboot buffer feedback input, joined to vboot
+   * - felpre_feedback
+     - vboot
+     - the network's isolated pwell, and the level at which xhold holds
+       Cf2's switched plate and xrst_hold the T-switch's middle node
+   * - felpre_pseudores
+     - vboot
+     - the input device's isolated pwell, the replicas' sources, m1's
+       capacitor and the precharge level
+   * - felpre_pseudores
+     - rst_fb
+     - precharge of m1 and of the input device's gate during reset
 
 The control logic felpre_ctrl has the pins below.
 
@@ -540,6 +583,9 @@ are:
 4.3 Supply and headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
 
+.. run pending: the ff_hot supply current in the next paragraph is the
+.. first generation's, to be checked against the final sign-off run.
+
 The supply current rises toward ff_hot, where the constant-gm bias raises
 every current. In run felpre_plots.sim.idd it is 1.17 mA at ff_hot, within
 3% of the 1.2 mA that the specification states at tt alone.
@@ -582,6 +628,58 @@ from run felpre_plots.sim.idd and run felpre.
      - 167.9
 
 .. supply figures end
+
+.. run pending: the supply current below is from the idd bench at tt on the
+.. branches before the merge, to be checked against the final sign-off run.
+
+The supply current at tt is 0.7585 mA with the vboot buffer, against
+0.742 mA before the buffer was added (idd bench, tt).
+
+The gain bench also prints the least margin (Vds - Vdsat) over two carrier
+periods of each device of the output stacks, as sink_margin_mv,
+casc_margin_mv, src_margin_mv and pcasc_margin_mv. Its outputs swing only
+from about 0.47 to 0.92 V. The outputs swing furthest when the reset is
+released at a carrier peak, and at the ff_hot process, 105 C and 1.62 V
+they reach 0.250 and 1.149 V. The sources' and sinks' triode references
+(xbpr with xbpc, xbnr with xbnc) are sized for that band, with xbpc at
+4.5 um and xbnc at 3.4 um. The table below gives the least margins at that
+crossing, from one run of a copy of the function bench that carries the
+gain bench's probes, over the two measured carrier periods of each range.
+That copy is not kept in the project.
+
+.. run pending: the margins below come from one run at the ff_hot process,
+.. 105 C and 1.62 V on the branches before the merge, to be checked against
+.. the final sign-off run and the crossings run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 22
+
+   * - Devices
+     - Least margin (mV)
+     - Before the rework (mV)
+   * - folding sinks
+     - 3.0
+     - -10.1
+   * - NMOS cascodes
+     - 3.6
+     - -
+   * - PMOS sources
+     - 22.5
+     - -
+   * - PMOS cascodes
+     - 14.8
+     - -37.2
+   * - PMOS bias cascode xbpk
+     - 76
+     - -
+
+The last column is from the gain bench with its output swing doubled, at
+the same crossing, before xbpc was widened from 3 um and xbnc narrowed from
+4 um. Every device keeps a positive margin, but the sinks and the NMOS
+cascodes keep only a few millivolts, because their Vdsat leave about 7 mV
+between them at a 0.25 V output (felpre at the range crossings, section
+Output stacks).
 
 4.4 Feedback and loop
 ~~~~~~~~~~~~~~~~~~~~~
@@ -801,11 +899,24 @@ at W = 960 um (Cin = 1.14 pF).
 ~~~~~~~~~~~~~~~~~~~~~~
 
 After the supply ramps, the reference starts by itself within a microsecond
-at every corner (startup row). The chip then releases rst_n, and felpre_ctrl
-holds rst_fb for 256 clock cycles, during which the reset switches set each
-input to its output and the OTA runs in unity feedback. The pseudo-resistors
-alone would take milliseconds hot and far longer cold to settle the inputs.
-ready rises 32 cycles after rst_fb falls.
+at every corner (startup row). The vboot buffer is fed from the supply,
+so vboot rises with it and never ahead of it, which would forward-bias the
+wells' junctions to their deep nwell on vdd (section 7.2). The chip then releases rst_n, and felpre_ctrl holds rst_fb
+for 256 clock cycles. ready rises 32 cycles after rst_fb falls.
+
+During the window the reset T-switch joins each input to its output, and
+the OTA runs in unity feedback. The T-switch has its input-side device
+(xrst_in) in the network's vboot well and its output-side device
+(xrst_out) in the substrate, because the outputs swing 0.26 to 1.14 V and
+would forward-bias a diffusion in a vboot well. While the reset is off,
+xrst_hold ties the middle node to vboot, so xrst_in never has more than a
+few millivolts across it. In the same window xpre_m1 and xpre_q set each
+DC path's node m1 and its input device's gate (gate_q) to vboot. The feed
+charges the replicas' gates at only about 0.2 V per millisecond, so
+without the precharge both nodes would start below vboot after power-up
+and forward-bias their diffusions until the feed caught up. The DC path
+alone would take seconds to settle the inputs, so the reset window sets
+them after power-up and after every range change.
 
 A reset released while the carrier is present leaves an output offset equal
 to the output at that moment, up to the carrier amplitude. Each output
@@ -816,10 +927,15 @@ function bench releases both resets at a carrier peak.
 ~~~~~~~~~~~~~~~~
 
 A change of range passes the two-stage synchroniser and opens a new window
-of 256 cycles. sel_4p takes the new range 128 cycles into it, while Cf2 is
-shorted through the reset switch, so Cf2 joins or leaves with no charge.
-ready falls when the window opens and rises 32 cycles after rst_fb falls. A
-range change during a window restarts it.
+of 256 cycles. sel_4p takes the new range 128 cycles into it. Cf2's
+switched plate (node top) never swings. In the 2 pF range xhold holds it
+at vboot, so Cf2 hangs from the output to vboot and holds no charge, and in
+the 4 pF range xjoin joins it to the input. The change is made while the
+reset holds the input and the output within millivolts of vboot, so Cf2
+joins or leaves with no charge. Both range switches sit in the vboot well,
+and neither range puts a reverse-biased junction on the input. ready falls
+when the window opens and rises 32 cycles after rst_fb falls. A range
+change during a window restarts it.
 
 The diagram shows the sequence after reset and after a change to the 4 pF
 range, with rst_n and range drawn as they leave their synchronisers (not to
@@ -868,19 +984,80 @@ scale). The table below it gives the marks.
 7 DC path
 ---------
 
-The DC path must carry the input node's leakage with a small drop and add
-little noise. The feedback switches' junctions leak 0.94 fA at 27 C and
-2.2 pA at 105 C from each input, 4.5 pA in the 4 pF range (operating point
-of one feedback network with its input held at 0.7 V, schematic,
-design-time run). A pseudo-resistor set by junction or off-state leakage
-scales with temperature as that leakage does, and its drop missed the 20 mV
-input guard at every corner (Design failures, note 1). The bias-controlled
-element instead holds its small-signal resistance within a factor of two
-over the corners (table below), which keeps the leakage drop within a few
-millivolts, and its noise into Cf at 27 kHz stays well inside the noise row.
+Each input needs a DC path that sets its level and carries its leakage
+while adding little noise at the carrier. The first generation's path was
+sized to carry 4.5 pA of its own feedback switches' junction leakage at
+ff_hot in the 4 pF range, and at 1.3 to 2.2 GOhm its noise was the largest
+single part of the output noise (Design failures, notes 1, 12 and 23). The
+second generation takes that leakage off the inputs instead. Every
+diffusion on an input sits in an isolated pwell on vboot, which stays
+within a few millivolts of the input, so it carries almost no current, and
+the DC path can be tens of gigaohms. The price is a small tolerance of external
+leakage, which section 7.4 gives.
 
-The table below gives the resistance and the inputs' DC error at each
+7.1 Structure
+~~~~~~~~~~~~~
+
+The DC path of each input is a series of two parts, the input device
+xquiet from the input to node m1 and the first generation's symmetric
+element from m1 to the output. The table below gives the parts of
+felpre_pseudores and the reason for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 46
+
+   * - Part
+     - Devices
+     - Purpose
+   * - input device
+     - xquiet, NMOS, W = 0.55 um, L = 20 um, source on the input, drain on
+       m1, in a 24 x 26 um pwell on vboot
+     - the only device of the path on the input, narrow so that its
+       diffusion there is small
+   * - replica diodes
+     - xrepq01 to xrepq10, NMOS 8/2 um, sources on vboot
+     - bias the input device's gate (gate_q), with 1450 times its W/L, so
+       corner shifts of the threshold cancel and no follower gate sits on
+       an input
+   * - replica feed
+     - xfeed1_q to xfeed8_q, eight PMOS 1.5/20 um in series on vbpr
+     - about 0.28 nA at tt into the replicas
+   * - m1 hold
+     - xcm1, 16 x 16 um MIM to vboot, about 0.5 pF
+     - holds m1 quiet at the carrier (11 MOhm at 27 kHz against the
+       element's 1 GOhm or more), so the element's noise current stays off
+       the input
+   * - precharge
+     - xpre_m1, xpre_q, minimum NMOS on rst_fb
+     - set m1 and gate_q to vboot in every reset window (section 6.1)
+   * - symmetric element
+     - xhalf_in, xhalf_out and their replicas, feeds, follower and gate
+       bootstrap, as in the first generation, with its in terminal on m1
+     - sets the DC level of m1, and with it of the input, symmetrically
+       over the output's swing, so the mean current over a carrier period
+       stays small
+
+The input device runs far below its replicas' current density, so its
+small-signal resistance at Vds = 0 is 26 GOhm or more at every corner, the
+least at ff_cold. Its length is held at 20 um by the kit's continuous
+models, which stop at 20.2 um (Design failures, note 38). While m1 stays
+within millivolts of the input, xquiet carries almost no current, and the
+element behind m1 sets the level as it set the input's level in the first
+generation. Its follower gate now sits on m1, not on an input. At the
+carrier xcm1 holds m1, so of the whole path only xquiet's own channel noise
+reaches the input.
+
+.. run pending: the DC path resistances in the next paragraph are from the
+.. noise bench at every corner on the branches before the merge, to be
+.. checked against the final sign-off run.
+
+The whole path measures 27.2 GOhm at ff_cold and 96.4 GOhm at ss_hot, and
+67.1 GOhm at tt (noise bench, r_dc_gohm). The table below gives each
 corner.
+
+.. run pending: the table below still holds the first generation's run
+.. until make datasheet-table rewrites it from the final sign-off run.
 
 .. dc path figures begin (scripts/results_table.py)
 
@@ -913,34 +1090,231 @@ the operating point, 2 pF range. The figures come from run felpre.
 
 .. dc path figures end
 
-Each half is biased by a replica of ten copies of itself, so corner shifts
-of the threshold cancel, fed from vbpr through a chain of eight PMOS devices
-(W = 1.5 um, L = 20 um) that passes about 0.28 nA at tt. The element is
-symmetric, and the rectify bench finds the input level at which the mean
-current over a 0.3 to 1.1 V carrier period is zero. The follower's offset and
-the halves' threshold mismatch unbalance the two limits, so the row is judged
-on ten fixed-seed mismatch samples at every corner (section 4.2).
+The element's halves are biased by replicas of ten copies of themselves,
+fed from vbpr through chains of eight PMOS devices (W = 1.5 um,
+L = 20 um). The m1 half's replica and well sit on a unity follower of m1,
+the output half's on the output itself. The rectify bench finds the input
+level at which the element's mean current over a 0.3 to 1.1 V carrier
+period is zero. m1 settles through the element in about a millisecond, so
+the bench starts m1 at each input level and reads its drift. The follower's
+offset and the halves' threshold mismatch unbalance the two limits, so the
+rectify row is judged on ten fixed-seed mismatch samples at every corner.
 
-The price is noise. The input half's channel noise current, 4kT times its
-conductance at Vds = 0, flows into the input at the carrier, because the
-halves' gate capacitance holds their shared drain, while the output half's
-flows mostly through that drain to the output. The half's conductance
-follows the feed current, so the noise falls as its square root. Three
-recorded attempts (DC path noise, attempts 1 to 3) measured the share and
-lengthened the feed chain from six devices (0.37 nA) to twelve and then
-nine. Nine met the noise stretch row, but the whole sign-off run put one psrr
-mismatch sample (ss_hot, 4 pF range) 21.7 mV from vcm, past the 20 mV guard
-of every operating-point bench. Eight devices were kept. With them the
-output noise at tt is 39.7 nV/rtHz on the extracted core, against the
-stretch row's 40 nV/rtHz (noise_stretch in section 4.2), and the worst psrr
-sample sat 19.8 mV from vcm in the attempt's run, the open finding
-input_guard.
-
-Each isolated pwell is a 36 x 18 um junction to the deep nwell on vdd. It is
+Every isolated pwell is modelled as a junction to the deep nwell on vdd by
 a copy of the kit's pw2dn model without its series resistance, which at
 areas in um^2 is about 1e-12 Ohm and gave ngspice a wrong operating point.
-At 1.1 V reverse it leaks 6.6 fA at tt and 77 pA at ff_hot, and adds 0.20 pF
-at tt.
+The element's 36 x 18 um wells, at 1.1 V reverse, leak 6.6 fA at tt and
+77 pA at ff_hot and add 0.20 pF at tt. The wells on vboot leak into the
+vboot buffer, not into the inputs.
+
+7.2 vboot buffer
+~~~~~~~~~~~~~~~~
+
+vboot is a unity-gain copy of vcm made in felpre_bias, and vcm stays a
+gate-only load. It drives every isolated pwell that holds a junction on an
+input (the input device's well in each DC path and the switch well in each
+feedback network), the replicas' sources, the m1 capacitors, the hold
+switches and, in the 2 pF range, both Cf2, which hang from the outputs. vboot
+is common to both sides, so its noise reaches the inputs as common mode,
+and the differential output sees only the share that the two sides'
+mismatch converts. The table below gives its devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 40
+
+   * - Device
+     - Size
+     - Notes
+   * - xboot_inp, xboot_inn
+     - lvt PMOS, W = 20 um, L = 1 um
+     - input pair, wells on its common source, gates on vcm and vbsense
+   * - xboot_mdiode, xboot_mout
+     - NMOS, W = 4 um, L = 4 um
+     - mirror load, Vgs near 0.7 V so that both sides sit near vboot's
+       level and the systematic offset stays within 1 mV
+   * - xboot_tail
+     - lvt PMOS, W = 12 um, L = 2 um
+     - one unit of the reference's PMOS diode on vbp, 4.6 uA at tt and
+       2.9 uA at ss_cold
+   * - xboot_comp
+     - MIM, 20 x 20 um
+     - about 0.8 pF to vss, holds the crossover below the mirror pole when
+       the load is light (Design failures, note 36)
+
+The vboot_loop bench breaks the loop at the buffer's output, between
+bootdrv and bootload, with the whole circuit as its load, and the start-up
+bench loads vboot with the wells' estimated 0.3 pF and 1 nA of leakage.
+The table below gives the start-up time t_vboot_us, from the supply
+reaching 90% until vboot stays within 5 mV of vcm.
+
+.. run pending: the start-up times below and the loop figures after them are
+.. from the startup and vboot_loop benches at every corner on the branches
+.. before the merge, to be checked against the final sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18
+
+   * - Corner
+     - 1 us ramp (us)
+     - 1 ms ramp (us)
+   * - tt
+     - 0.105
+     - 0
+   * - ss_cold
+     - 0.144
+     - 0
+   * - ss_hot
+     - 0.008
+     - 0
+   * - ff_cold
+     - 0.097
+     - 0
+   * - ff_hot
+     - 0.112
+     - 0
+
+The loop's phase margin is 79.67 to 82.71 degrees over the five corners and
+both ranges, the least at ff_hot in the 4 pF range, where Cf2 is not on
+vboot, and its crossover lies between 4.3 and 8.4 MHz (vboot_loop bench,
+every corner). The pm_vboot row asks for 55 degrees. vboot sits within 1 mV
+of vcm at the operating point (boot_dc_err_mv of the same bench).
+
+7.3 Input conductance and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A junction at zero bias is not quiet. It has the conductance
+G0 = Is/(n Vt) and the thermal noise current 4kT G0, and where it is
+reverse-biased it gives the shot noise 2qI instead. The kit's MOS junctions
+make no noise in ngspice's .noise, so the noise bench adds each input's
+junction noise itself. It reads from the operating point the conductance of
+every diffusion on the input (xrst_in and xjoin of the feedback network and
+xquiet's source), adds q|I|/2kT for the current they carry, and copies the
+noise of a resistor of 1/G into the input through a current-controlled
+source. It also prints g_in_ns, the input node's whole conductance per
+side, which is the DC path's conductance seen from the input plus every
+diffusion's G0, and the input_conductance row allows 0.1 nS on the worse
+side.
+
+The sky130 NMOS has a step in Cdg at Vds = 0, and every device of the DC
+path sits there, so the small-signal figures depend on the sign of a
+femtoampere of input current. The noise bench therefore runs with 5 fA into
+each input and again with 5 fA out of it, and vno_nv is the worse of the
+two. The table below gives the input conductance and the output noise with
+the junction noise, 2 pF range, from the noise bench at every corner.
+
+.. run pending: the table below is from the noise bench at every corner on
+.. the branches before the merge, to be checked against the final sign-off
+.. run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 26
+
+   * - Corner
+     - Input conductance (nS)
+     - Output noise, worse sign (nV/rtHz)
+   * - tt
+     - 0.0149
+     - 30.36
+   * - ss_cold
+     - 0.0137
+     - 27.30
+   * - ss_hot
+     - 0.0488
+     - 30.98
+   * - ff_cold
+     - 0.0368
+     - 30.11
+   * - ff_hot
+     - 0.0676
+     - 34.88
+
+The noise_quiet row allows 42 nV/rtHz at every corner and noise_quiet_tt
+32 nV/rtHz at tt. The first generation gave 39.66 nV/rtHz at tt and
+52.42 nV/rtHz at ff_hot.
+
+7.4 DC error, rectification and forward bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. run pending: the figures of this section are from the psrr, rectify, gain
+.. and function benches on the branches before the merge, to be checked
+.. against the final sign-off run.
+
+The psrr bench prints in_dc_mv, the inputs' distance from vcm at the
+operating point, in both ranges under ten fixed-seed mismatch samples. The
+worst sample is 7.24 mV at ff_cold (psrr bench, ff_cold), against the
+input_dc row's 10 mV.
+The rectify level is 26.23 mV at worst, at ff_cold (rectify bench, ff_cold,
+worst of ten samples), against the row's 50 mV.
+
+No diffusion in a vboot well may be forward-biased, because the kit's
+models leave out the lateral bipolar that would carry part of its current
+to a neighbouring input diffusion. The gain bench prints forward_bias_mv,
+the largest forward bias of any diffusion in a vboot well over two carrier
+periods in both ranges with both probe signs, and the function bench the
+same over its read windows from power-up. Both rows allow 100 mV. The gain
+bench gives 6.87 mV at worst (gain bench, ff_hot), and the function bench
+10.9 mV at tt and 6.8 mV at ff_hot (function bench, tt and ff_hot).
+
+7.5 External leakage
+~~~~~~~~~~~~~~~~~~~~
+
+A DC path biased for a small-signal resistance R carries at most about
+Vt/R before it lets go of the input, since its devices carry no more than
+their replicas set. The first generation's path held its switches' 4.5 pA
+with room to spare. The second generation's path, at 27 to 96 GOhm, holds
+only a fraction of a picoampere of leakage that comes from outside
+felpre. The leakage bench forces an equal current into both inputs, or out
+of them, in steps from 0.05 to 50 pA, and finds the largest that keeps the
+input DC error within 20 mV, 2 pF range. The table below gives it for each
+direction at every corner.
+
+.. run pending: the table below is from the leakage bench at every corner on
+.. the branches before the merge, to be checked against the final sign-off
+.. run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20
+
+   * - Corner
+     - Into each input (pA)
+     - Out of each input (pA)
+   * - tt
+     - 0.216
+     - 0.433
+   * - ss_cold
+     - 0.196
+     - 0.436
+   * - ss_hot
+     - 0.800
+     - 1.238
+   * - ff_cold
+     - 0.408
+     - 1.246
+   * - ff_hot
+     - 1.082
+     - 1.757
+
+The inputs therefore tolerate about 0.2 pA of external leakage at tt and
+ss_cold, twenty times less than the 4.5 pA that the first generation
+absorbed. Well beyond it the DC path lets go and the input drifts toward a
+rail. No row judges it, since the specification names no external leakage.
+The integrator must keep off inp and inn every source of leakage that
+exceeds the table at its temperature, in particular the ones below.
+
+- the sensor's own leakage from its electrodes to its substrate, its drive
+  electrode or each other
+- bond pads and their ESD protection, where the sensor is on a die of its
+  own
+- test and probe pads
+- the diffusions of any other circuit, such as an electrode bias switch or
+  a multiplexer
+
+Routing near the inputs must not run beside a supply without a guard at
+vcm, since 1 TOhm from the input to vdd already carries about 1 pA.
 
 8 Layout
 --------
