@@ -1408,7 +1408,13 @@ own DC level, and the supply current. The DC path is reached through the
 ports of felpre_pseudores alone. It fits the parameters, simulates the model
 and the transistors in the same closed-loop bench, and prints the
 difference of the output noise at 27 kHz in the 2 pF range and the worse
-gain difference of the two ranges.
+gain difference of the two ranges. The feedback network's run gives the
+network a vboot source of its own, because in the 2 pF range Cf2 hangs from
+the output to vboot, and its current would otherwise land on the metered
+input (Design failures, note 34).
+
+.. run pending: the model figures of this section are the first
+.. generation's, to be checked against the final sign-off run.
 
 The DC path's halves sit at Vds = 0, where the NMOS's Cdg steps, so the
 small-signal figures depend on the sign of a femtoampere of input current.
