@@ -167,7 +167,8 @@ the README.
     psrr mismatch sample at ss_hot in the 4 pF range put the input 21.7 mV
     from vcm, past the 20 mV guard of the operating-point benches, so the
     bench gave no figure. Fix: eight devices (19.82 mV worst, ss_hot, 4 pF
-    range, sample 8), kept as the finding input_guard.
+    range, sample 8), kept as an open finding until the second generation
+    took the switches' leakage off the inputs.
 
 24. Input sweep probed a moved device
     scripts/input_sweep.py read the pair at xdut.xcore.xota.xinp, which
@@ -221,3 +222,48 @@ the README.
     tt and ff_hot (0.3863% and 0.8240%) in about three quarters of the time.
     A clock made in the event domain was faster still, but Icarus stopped
     with a time reversal when the solver rejected a step.
+
+33. vboot ahead of the supply at power-up
+    While the quiet input node was built against an ideal stand-in for the
+    vboot buffer, the stand-in held vboot at 0.7 V from time zero, before
+    the supply rose. The junctions of the vboot wells to their deep nwell
+    on vdd were then forward-biased, and the function bench stopped at
+    0.11 ns. Fix: the wells' junctions were left out of felpre_feedback and
+    felpre_pseudores until the transistor buffer, fed from the supply,
+    took the stand-in's place, and then put back.
+
+34. Cf2's current on the metered input
+    The copies of one feedback network in the gain and function benches,
+    and the feedback deck of the model bench, tied the network's vboot to
+    the input that they meter. In the 2 pF range Cf2 hangs from the output
+    to vboot, so its current landed on the meter as well. The 2 pF copy
+    measured 4 pF, and the model read Cf2 as zero. Fix: each copy and the
+    model's deck give the network a vboot source of its own.
+
+35. Rectify bench read m1 settling
+    With the element behind m1, m1 is held by its 0.5 pF capacitor and
+    settles through the element in about a millisecond, far longer than
+    the bench's four carrier periods, so the drift it read was m1's
+    settling and not the element's mean current. Fix: each run starts m1 at
+    the input level and reads its drift from there.
+
+36. vboot buffer margin with a light load
+    Without its compensation capacitor the buffer's only load in the
+    4 pF range was the wells and their wiring, about 30 fF, and its
+    crossover rose toward the mirror pole. The loop had 64.6 to 65.6
+    degrees. Fix: a 20 x 20 um MIM (about 0.8 pF) on vboot, which holds
+    the crossover between 4.3 and 8.4 MHz and the margin at 79.67 degrees
+    or more (vboot_loop bench, every corner).
+
+37. Wider sinks unbalanced the folded branches
+    Low-side margin at the fast, hot, low-supply crossing was first sought
+    with wider folding sinks alone. Their current then no longer matched
+    the PMOS sources', and the input DC error reached 387 mV. Fix: the
+    triode references that bias the stacks were resized instead, xbpc
+    widened from 3 to 4.5 um and xbnc narrowed from 4 to 3.4 um.
+
+38. Input device length at the model limit
+    A longer input device would give the DC path more resistance for the
+    same replicas, but the kit's continuous models stop at L = 20.2 um.
+    Fix: xquiet at L = 20 um and W = 0.55 um, with its resistance set by
+    the ratio to its ten replicas.
