@@ -242,25 +242,26 @@ the README.
 
 35. Rectify bench read m1 settling
     With the element behind m1, m1 is held by its 0.5 pF capacitor and
-    settles through the element in about a millisecond, far longer than
-    the bench's four carrier periods, so the drift it read was m1's
-    settling and not the element's mean current. Fix: each run starts m1 at
-    the input level and reads its drift from there.
+    settles through the element in about a millisecond, so it was still
+    settling over the bench's three carrier periods. Fix: each run starts
+    m1 at the input level and reads its drift from there.
 
 36. vboot buffer margin with a light load
-    Without its compensation capacitor the buffer's only load in the
-    4 pF range was the wells and their wiring, about 30 fF, and its
-    crossover rose toward the mirror pole. The loop had 64.6 to 65.6
-    degrees. Fix: a 20 x 20 um MIM (about 0.8 pF) on vboot, which holds
+    Without its compensation capacitor the buffer's loop had only 64.6 to
+    65.6 degrees with a 30 fF load, since its crossover rose toward the
+    mirror pole. Fix: a 20 x 20 um MIM (about 0.8 pF) on vboot, which holds
     the crossover between 4.3 and 8.4 MHz and the margin at 79.67 degrees
     or more (vboot_loop bench, every corner).
 
+    .. run pending: the loop figures of this note are from the branch runs
+    .. before the merge, to be checked against the final sign-off run.
+
 37. Wider sinks unbalanced the folded branches
     Low-side margin at the fast, hot, low-supply crossing was first sought
-    with wider folding sinks alone. Their current then no longer matched
-    the PMOS sources', and the input DC error reached 387 mV. Fix: the
-    triode references that bias the stacks were resized instead, xbpc
-    widened from 3 to 4.5 um and xbnc narrowed from 4 to 3.4 um.
+    with wider folding sinks alone. They unbalanced the branch currents,
+    and the input DC error reached 387 mV. Fix: the triode references that
+    bias the stacks were resized instead, xbpc widened from 3 to 4.5 um and
+    xbnc narrowed from 4 to 3.4 um.
 
 38. Input device length at the model limit
     A longer input device would give the DC path more resistance for the
