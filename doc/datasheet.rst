@@ -674,9 +674,8 @@ That copy is not kept in the project.
      - 76
      - -
 
-The last column is from the gain bench with its output swing doubled, at
-the same crossing, before xbpc was widened from 3 um and xbnc narrowed from
-4 um. Every device keeps a positive margin, but the sinks and the NMOS
+The last column is from the gain bench with its output swing doubled,
+before xbpc was widened from 3 um and xbnc narrowed from 4 um. Every device keeps a positive margin, but the sinks and the NMOS
 cascodes keep only a few millivolts, because their Vdsat leave about 7 mV
 between them at a 0.25 V output (felpre at the range crossings, section
 Output stacks).
@@ -901,8 +900,9 @@ at W = 960 um (Cin = 1.14 pF).
 After the supply ramps, the reference starts by itself within a microsecond
 at every corner (startup row). The vboot buffer is fed from the supply,
 so vboot rises with it and never ahead of it, which would forward-bias the
-wells' junctions to their deep nwell on vdd (section 7.2). The chip then releases rst_n, and felpre_ctrl holds rst_fb
-for 256 clock cycles. ready rises 32 cycles after rst_fb falls.
+wells' junctions to their deep nwell on vdd (section 7.2). The chip then
+releases rst_n, and felpre_ctrl holds rst_fb for 256 clock cycles. ready
+rises 32 cycles after rst_fb falls.
 
 During the window the reset T-switch joins each input to its output, and
 the OTA runs in unity feedback. The T-switch has its input-side device
@@ -992,8 +992,8 @@ single part of the output noise (Design failures, notes 1, 12 and 23). The
 second generation takes that leakage off the inputs instead. Every
 diffusion on an input sits in an isolated pwell on vboot, which stays
 within a few millivolts of the input, so it carries almost no current, and
-the DC path can be tens of gigaohms. The price is a small tolerance of external
-leakage, which section 7.4 gives.
+the DC path can be tens of gigaohms. The price is a small tolerance of
+external leakage, which section 7.5 gives.
 
 7.1 Structure
 ~~~~~~~~~~~~~
@@ -1044,7 +1044,7 @@ least at ff_cold. Its length is held at 20 um by the kit's continuous
 models, which stop at 20.2 um (Design failures, note 38). While m1 stays
 within millivolts of the input, xquiet carries almost no current, and the
 element behind m1 sets the level as it set the input's level in the first
-generation. Its follower gate now sits on m1, not on an input. At the
+generation. The element's follower gate now sits on m1, not on an input. At the
 carrier xcm1 holds m1, so of the whole path only xquiet's own channel noise
 reaches the input.
 
@@ -1244,9 +1244,8 @@ The noise_quiet row allows 42 nV/rtHz at every corner and noise_quiet_tt
 
 The psrr bench prints in_dc_mv, the inputs' distance from vcm at the
 operating point, in both ranges under ten fixed-seed mismatch samples. The
-worst sample is 7.24 mV at ff_cold (psrr bench, ff_cold), against the
-input_dc row's 10 mV.
-The rectify level is 26.23 mV at worst, at ff_cold (rectify bench, ff_cold,
+worst sample is 7.24 mV (psrr bench, ff_cold), against the input_dc row's
+10 mV. The rectify level is 26.23 mV at worst (rectify bench, ff_cold,
 worst of ten samples), against the row's 50 mV.
 
 No diffusion in a vboot well may be forward-biased, because the kit's
@@ -1299,11 +1298,11 @@ direction at every corner.
      - 1.757
 
 The inputs therefore tolerate about 0.2 pA of external leakage at tt and
-ss_cold, twenty times less than the 4.5 pA that the first generation
+ss_cold, about twenty times less than the 4.5 pA that the first generation
 absorbed. Well beyond it the DC path lets go and the input drifts toward a
 rail. No row judges it, since the specification names no external leakage.
 The integrator must keep off inp and inn every source of leakage that
-exceeds the table at its temperature, in particular the ones below.
+exceeds the table at its temperature, in particular:
 
 - the sensor's own leakage from its electrodes to its substrate, its drive
   electrode or each other
