@@ -907,8 +907,8 @@ rises 32 cycles after rst_fb falls.
 During the window the reset T-switch joins each input to its output, and
 the OTA runs in unity feedback. The T-switch has its input-side device
 (xrst_in) in the network's vboot well and its output-side device
-(xrst_out) in the substrate, because the outputs swing 0.26 to 1.14 V and
-would forward-bias a diffusion in a vboot well. While the reset is off,
+(xrst_out) in the substrate, because an output swings as far as 0.25 and
+1.15 V and would forward-bias a diffusion in a vboot well. While the reset is off,
 xrst_hold ties the middle node to vboot, so xrst_in never has more than a
 few millivolts across it. In the same window xpre_m1 and xpre_q set each
 DC path's node m1 and its input device's gate (gate_q) to vboot. The feed
@@ -1298,9 +1298,9 @@ direction at every corner.
      - 1.757
 
 The inputs therefore tolerate about 0.2 pA of external leakage at tt and
-ss_cold, about twenty times less than the 4.5 pA that the first generation
-absorbed. Well beyond it the DC path lets go and the input drifts toward a
-rail. No row judges it, since the specification names no external leakage.
+ss_cold, about twenty times less than the 4.5 pA that the first
+generation absorbed. Well beyond it the DC path lets go and the input
+drifts toward a rail. No row judges it, since the specification names no external leakage.
 The integrator must keep off inp and inn every source of leakage that
 exceeds the table at its temperature, in particular:
 
