@@ -909,8 +909,8 @@ the OTA runs in unity feedback. The T-switch has its input-side device
 (xrst_in) in the network's vboot well and its output-side device
 (xrst_out) in the substrate, because an output swings as far as 0.25 and
 1.15 V and would forward-bias a diffusion in a vboot well. While the reset is off,
-xrst_hold ties the middle node to vboot, so xrst_in never has more than a
-few millivolts across it. In the same window xpre_m1 and xpre_q set each
+xrst_hold ties the middle node to vboot, so xrst_in has at most a few
+millivolts across it. In the same window xpre_m1 and xpre_q set each
 DC path's node m1 and its input device's gate (gate_q) to vboot. The feed
 charges the replicas' gates at only about 0.2 V per millisecond, so
 without the precharge both nodes would start below vboot after power-up
@@ -1118,6 +1118,9 @@ switches and, in the 2 pF range, both Cf2, which hang from the outputs. vboot
 is common to both sides, so its noise reaches the inputs as common mode,
 and the differential output sees only the share that the two sides'
 mismatch converts. The table below gives its devices.
+
+.. run pending: the tail currents below are from operating points at tt and
+.. ss_cold before the merge, to be checked against the final sign-off run.
 
 .. list-table::
    :header-rows: 1
