@@ -90,8 +90,9 @@ currents are the blocks' operating points at tt.
    * - felpre_feedback
      - Cf1 and Cf2, 2 pF MIM each; range switches xjoin and xhold and the
        reset T-switch (xrst_in, xrst_out, xrst_hold), all NMOS at
-       L = 0.5 um and minimum width but xrst_out; all but xrst_out in a
-       10 x 6 um isolated pwell on vboot; inverters for the gate signals
+       L = 0.5 um and minimum width but xrst_out; xjoin, xhold, xrst_in
+       and xrst_hold in a 10 x 6 um isolated pwell on vboot; inverters for
+       the gate signals
    * - felpre_pseudores
      - input device xquiet (W = 0.55 um, L = 20 um) in a 24 x 26 um isolated
        pwell on vboot, gated from ten replica diodes on vboot with a feed of
