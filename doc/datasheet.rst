@@ -1511,10 +1511,10 @@ every corner with the extracted core. Both rows allow 1 dB.
      - 0.012
 
 At ff_cold the -5 fA probe gives the transistors 41.59 nV/rtHz and the
-+5 fA probe 37.06, the widest spread of the five corners. The noise bench of
-the same tree, with no probe, reads 39.39 nV/rtHz there
-(``signoff sim signoff/felpre.toml noise``), so the noise row reads low at
-ff_cold until the noise bench runs both signs (run pending).
++5 fA probe 37.06, the widest spread of the five corners. The noise bench
+of the same tree, with no probe, read 39.39 nV/rtHz there
+(``signoff sim signoff/felpre.toml noise``). The noise bench now runs both
+signs as well and reports the worse (section 7.3).
 
 At 27 kHz the model holds within 0.1 dB in the 2 pF range's noise and in both
 gains, but two departures remain. The DC
