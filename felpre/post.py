@@ -69,7 +69,7 @@ def logged_all(name):
 
 
 def input_guard():
-    """Review R5: the inputs must sit within 20 mV of vcm at every operating point of the run."""
+    """The inputs must sit within 20 mV of vcm at every operating point of the run, or gmin sets their level."""
     error = max(logged_all("in_dc_err_mv"))
     if not error <= GUARD_MV:
         raise MeasureError(f"the input DC error is {error:g} mV, over {GUARD_MV:g} mV")

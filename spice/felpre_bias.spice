@@ -1,5 +1,5 @@
 * ==========================================================================
-*  felpre_bias.spice      constant-gm reference with start-up and mirrors
+*  felpre_bias.spice      constant-gm reference, mirrors and vboot buffer
 * ==========================================================================
 
 .subckt felpre_bias vdd vss vcm ibp ibpc ibn ibnc vbpr vboot vbsense
