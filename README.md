@@ -1,6 +1,6 @@
 # felpre
 
-felpre is a fully differential charge preamplifier for the two sense electrodes of a MEMS tuning-fork gyroscope, at transistor level on SKY130 at 1.8 V. Each electrode couples its charge through the 1 pF sense capacitance into a virtual-ground input, and a feedback capacitor of 2 pF, or 4 pF for half gain, turns it into a differential voltage at the 27 kHz carrier. The PMOS input pair is sized by its gate capacitance against the sensor and its parasitics, for the lowest output noise per unit of signal. Its control logic, felpre_ctrl, sits beside it in the rate loop's clock domain and sequences the feedback reset and the range. The core (OTA, CMFB and their bias diodes) is drawn in Magic, and every transistor row but rectify, which simulates the DC path alone, is judged with its extraction. A Verilog-A model with its parameters from block runs at each corner follows the transistors within 0.08 dB in output noise (2 pF range) and 0.03 dB in gain (both ranges), and reads up to 0.4 dB high in the 4 pF range's noise, which no row judges. felpre_ctrl has a self-checking bench around that model, a reset test and a run through the stock OpenROAD flow.
+felpre is a fully differential charge preamplifier for the two sense electrodes of a MEMS tuning-fork gyroscope, at transistor level on SKY130 at 1.8 V. Each electrode couples its charge through the 1 pF sense capacitance into a virtual-ground input, and a feedback capacitor of 2 pF, or 4 pF for half gain, turns it into a differential voltage at the 27 kHz carrier. The PMOS input pair is sized by its gate capacitance against the sensor and its parasitics, for the lowest output noise per unit of signal. Its control logic, felpre_ctrl, sits beside it in the rate loop's clock domain and sequences the feedback reset and the range. The input node is kept quiet: every isolated pwell that holds a junction on an input sits on vboot, a buffered copy of the 0.7 V reference, the reset is a T-switch whose input-side device alone sits in that well, Cf2's switched plate never swings, and the DC path starts with one long input device of several tens of GOhm ahead of a symmetric pseudo-resistor element, so the input node's conductance stays under 0.1 nS per side at every corner. The core (OTA, CMFB and their bias diodes) is drawn in Magic, and every transistor row but rectify, which simulates the DC path alone, is judged with its extraction. A Verilog-A model with its parameters from block runs at each corner follows the transistors on output noise and gain within the specification's 1 dB (figures below). felpre_ctrl has a self-checking bench around that model, a reset test and a run through the stock OpenROAD flow.
 
 ## Block diagram
 
@@ -8,8 +8,8 @@ felpre is a fully differential charge preamplifier for the two sense electrodes 
                       sel_4p, rst_fb  (felpre_ctrl, through kit buffers)
                             |
         Cs 1 pF             v
- sp ----||----+------ felpre_feedback (Cf1 2 pF, Cf2 2 pF switched, reset) ----+
-              |------ felpre_pseudores (DC path, bias-controlled) -------------+
+ sp ----||----+------ felpre_feedback (Cf1, Cf2 switched, T-switch reset) -----+
+              |------ felpre_pseudores (input device, m1, symmetric element) --+
               |                                                                |
               +-- inp -->+-------------------------------+                     |
                          |  felpre_core                  |-- outp -------------|--> outp (2 pF)
@@ -18,7 +18,9 @@ felpre is a fully differential charge preamplifier for the two sense electrodes 
  sn ----||----+          +-------------------------------+
    (mirror image)               ^ vcm 0.7 V      ^ ibp ibpc ibn ibnc
                                                  |
-                                            felpre_bias (constant-gm, start-up)
+                                            felpre_bias (constant-gm, start-up,
+                                                         vboot buffer: wells of
+                                                         the input devices)
 ```
 
 The inp feedback network closes on outn and the inn network on outp, so v(outp, outn) = (Cs/Cf) v(sp, sn).
@@ -68,7 +70,7 @@ The tests of the project's own measurements:
 
     make test
 
-`make logic` runs the reset test and the self-checking bench of felpre_ctrl around the Verilog-A model, and `make flow` takes felpre_ctrl through the stock OpenROAD flow (felpre charge preamplifier datasheet, section Control logic). `make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches at the crossings of the ranges (felpre at the range crossings) `make cmfb-range` finds the load current on both outputs that the CMFB holds at ss_cold and ff_hot (datasheet, section Output load), and `make sweep` repeats the input-pair sweep of the datasheet. `make datasheet-plots` redraws the datasheet's curves from the extracted core at tt, `make datasheet-table` rewrites its characteristics table from the last sign-off run, `make model-plot` draws the model against the transistors, and `make records` repeats the model's long runs.
+`make logic` runs the reset test and the self-checking bench of felpre_ctrl around the Verilog-A model, and `make flow` takes felpre_ctrl through the stock OpenROAD flow (felpre charge preamplifier datasheet, section Control logic). `make signoff` runs every row at every corner, as CI does with `.ci/run`, which also runs `signoff run signoff/felpre_core.toml` on the drawn core alone. `make layout` draws the core into build/layout/felpre_core.gds, `make plots` redraws its picture, `make crossings` runs the block benches and the function bench at the crossings of the ranges (felpre at the range crossings), `make cmfb-range` finds the load current on both outputs that the CMFB holds at ss_cold and ff_hot (datasheet, section Output load), and `make sweep` repeats the input-pair sweep of the datasheet. `make datasheet-plots` redraws the datasheet's curves from the extracted core at tt, `make datasheet-table` rewrites its characteristics table from the last sign-off run, `make model-plot` draws the model against the transistors, and `make records` repeats the model's long runs.
 
 ## Drawn core
 
