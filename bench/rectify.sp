@@ -3,7 +3,8 @@
 * ==========================================================================
 
 .param vcm=0.7 amp=0.4 fcar=27k vpoint=0.6
-.option gmin=1e-18 abstol=1e-18 num_threads=1
+* abstol at 1e-16 A: at 1e-18 two cold crossings stopped on a timestep too small
+.option gmin=1e-18 abstol=1e-16 num_threads=1
 .include ../spice/felpre_pseudores.spice
 .include ../spice/felpre_bias.spice
 

@@ -82,12 +82,18 @@ carrier's peak, which takes the outputs to the edges of their band.
 ---------
 
 Every row holds at every crossing, and no block stopped working. The
-figures come from one run of ``make crossings``, which is
-``signoff sim crossings/felpre.toml loop startup gain rectify function -j 2``
-at the four corners of section 1, with the drawn core's extraction and the
-other blocks on their schematics. The table gives each figure against its
-limit (the worst of both ranges for pm_cm, of both ramps for startup and of
-the ten samples for rectify).
+figures come from the design with the quiet input node and the vboot
+buffer, with the drawn core's extraction and the other blocks on their
+schematics. Loop, startup, gain and function come from one run of
+``make crossings`` (``signoff sim crossings/felpre.toml loop startup gain
+rectify function -j 2``) at the four corners of section 1. In that run the
+rectify bench stopped on a timestep too small in 3 of its 40 samples (two
+at ss_cold_hv, one at ss_cold_rc_low), with the solver's current tolerance
+at 1e-18 A. At 1e-16 A every sample ran, so the rectify figures come from
+``signoff sim crossings/felpre.toml rectify --corner
+ff_hot_lv,ff_hot_rc_high,ss_cold_hv,ss_cold_rc_low`` with that setting. The
+table gives each figure against its limit (the worst of both ranges for
+pm_cm, of both ramps for startup and of the ten samples for rectify).
 
 .. list-table::
    :header-rows: 1
@@ -101,22 +107,22 @@ the ten samples for rectify).
      - ff_hot_rc_high
    * - pm_2p
      - at least 55 deg
-     - 78.4
-     - 80.6
-     - 79.1
-     - 79.4
+     - 84.0
+     - 83.2
+     - 81.3
+     - 84.6
    * - pm_4p
      - at least 55 deg
-     - 70.0
-     - 75.6
-     - 76.7
-     - 70.8
+     - 69.1
+     - 73.6
+     - 73.4
+     - 70.1
    * - pm_cm
      - at least 55 deg
-     - 65.4
-     - 62.7
-     - 62.0
-     - 65.5
+     - 66.2
+     - 63.7
+     - 62.9
+     - 66.3
    * - startup
      - at most 20 us
      - 0.63
@@ -125,38 +131,39 @@ the ten samples for rectify).
      - 0.56
    * - gain_2p
      - at most 2 %
-     - 0.30
-     - 0.57
-     - 0.37
-     - 0.43
+     - 0.36
+     - 0.62
+     - 0.44
+     - 0.48
    * - gain_4p
      - at most 2 %
-     - 0.21
-     - 0.37
-     - 0.25
-     - 0.29
+     - 0.24
+     - 0.40
+     - 0.28
+     - 0.32
    * - rectify
      - at most 50 mV
-     - 20.8
-     - 24.4
-     - 28.6
-     - 22.2
+     - 17.1
+     - 9.9
+     - 12.6
+     - 10.6
    * - function
      - at most 2 %
-     - 0.24
-     - 0.80
-     - 0.35
-     - 0.45
+     - 0.38
+     - 0.85
+     - 0.48
+     - 0.51
    * - vocm
      - at most 20 mV
      - 4.13
      - 0.77
-     - 0.07
+     - 0.06
      - 3.64
 
-The nearest approach to a limit is the common-mode margin of 62.0 degrees
-at ss_cold_rc_low. The inputs stay within 7.2 mV of vcm at every crossing,
-the largest at ff_hot_lv in the 4 pF range. vboot stays within 5 mV of vcm
+The nearest approach to a limit is the common-mode margin of 62.9 degrees
+at ss_cold_rc_low. The inputs stay within 4.6 mV of vcm at every crossing,
+the largest at ss_cold_hv (gain bench). The largest forward bias of a
+diffusion in a vboot well is 12.4 mV (function bench, ss_cold_rc_low). vboot stays within 5 mV of vcm
 from at most 0.13 us after the supply reaches 90% (t_vboot_us of the same
 startup runs).
 
@@ -183,8 +190,8 @@ both ranges from the run of section 3.
      - 21.4
    * - NMOS cascodes (casc_margin_mv)
      - 369.0
-     - 221.6
-     - 306.8
+     - 221.8
+     - 307.0
      - 294.5
    * - PMOS sources (src_margin_mv)
      - 37.5
@@ -192,10 +199,10 @@ both ranges from the run of section 3.
      - 33.0
      - 36.0
    * - PMOS cascodes (pcasc_margin_mv)
-     - 861.6
-     - 238.3
-     - 432.3
-     - 701.8
+     - 861.8
+     - 238.6
+     - 432.6
+     - 702.0
 
 The gain bench's outputs swing from about 0.47 to 0.92 V. The band that
 binds is the function bench's, where the reset released at the carrier's
