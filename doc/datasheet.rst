@@ -1820,21 +1820,18 @@ one was caught in the run of section 4.2:
    * - sel_first_stage
      - sel_4p loaded from the range synchroniser's first stage
      - logic_bench, 2 failures
-   * - quiet_gate_on_feed_bias
-     - the input device's gate wired to vbpr, the feeds' gate bias, in
-       place of gate_q
-     - model_noise_own, the model's noise 103.9 nV/rtHz at ff_hot against
-       34.7 without the fault, the DC path 1.36 GOhm against 34.9
+   * - quiet_gate_on_follower_tail
+     - the input device's gate wired to tail_in, the m1 follower's tail
+       node, in place of gate_q
+     - model_noise_own, the model's noise 64.0 to 103.7 nV/rtHz over the
+       five corners (over 70 at four), the model within 0.11 dB of the
+       transistors
 
 The benches that run felpre_ctrl through d_cosim (function and logic)
 cannot see a missing reset. d_cosim turns an output that Icarus holds at X
 from time zero into logic 0, so a felpre_ctrl with the reset of sel_4p
 removed passes both with no failure. The Icarus reset test, which fails on
 any unknown output (row logic_reset), is the check for it.
-
-.. run pending: quiet_gate_on_feed_bias was checked by one model bench run
-.. at ff_hot with the patch applied to a copy, before the merge. The final
-.. sign-off run must show it caught.
 
 .. run pending: the crossings record predates the merge of the quiet input
 .. node, to be checked against a crossings run of the merged design.

@@ -268,3 +268,20 @@ the README.
     same replicas, but the kit's continuous models stop at L = 20.2 um.
     Fix: xquiet at L = 20 um and W = 0.55 um, with its resistance set by
     the ratio to its ten replicas.
+
+39. Model fault that the input guard turned into an error
+    The first planted slip on the new DC path wired the input device's gate
+    to vbpr. At ss_cold vbpr sits too low to turn the device on, the input
+    drifted 258.7 mV from vcm, and the model bench's 20 mV guard gave that
+    corner no value. signoff counts a run with no value as an error rather
+    than a caught fault, so the fault check failed in the clean-clone run.
+    Fix: the slip now wires the gate to tail_in, which turns the device on
+    hard at every corner, so every corner gives a value and four of the
+    five exceed the row.
+
+40. Rectify bench stopped at cold crossings
+    With the solver's current tolerance at 1e-18 A, 3 of the 40 rectify
+    samples at the cold crossings (ss_cold_hv, ss_cold_rc_low) stopped on a
+    timestep too small at the held input. Fix: abstol of 1e-16 A, still far
+    below the element's picoampere currents. The figures at the sign-off
+    corners moved by up to 3 mV (worst at ss_cold 21.7 to 18.5 mV, limit 50).
