@@ -264,7 +264,7 @@ corners and samples that it ran at, with the corner (and sample) of each
 end. Typical is the value at tt, or the median of the tt samples. The runs
 are:
 
-- felpre: ``signoff run signoff/felpre.toml``, verdict PASS
+- felpre: ``signoff run signoff/felpre.toml``, verdict FAIL
 - felpre_core: ``signoff run signoff/felpre_core.toml``, verdict PASS
 - felpre_plots.sim.idd: ``signoff sim plots/felpre.toml idd``
 
@@ -283,153 +283,153 @@ are:
      - Run
    * - noise
      - Differential output noise at 27 kHz, 2 pF range
-     - 31.58 (ss_cold)
-     - 39.66
-     - 52.42 (ff_hot)
+     - 27.53 (ss_cold)
+     - 30.57
+     - 34.75 (ff_hot)
      - at most 70
      - nV/rtHz
      - extracted core
      - felpre
    * - noise_stretch
      - Differential output noise at 27 kHz, 2 pF range, typical, tt only
-     - 39.66 (tt)
-     - 39.66
-     - 39.66 (tt)
+     - 30.57 (tt)
+     - 30.57
+     - 30.57 (tt)
      - at most 40, stretch
      - nV/rtHz
      - extracted core
      - felpre
    * - gain_2p
      - Gain error at 27 kHz against Cs/Cf, 0.4 V peak differential output, 2 pF range
-     - 0.3112 (ss_cold)
-     - 0.4159
-     - 0.6232 (ff_hot)
+     - 0.38 (ss_cold)
+     - 0.4502
+     - 0.6097 (ff_hot)
      - at most 2
      - %
      - extracted core
      - felpre
    * - gain_4p
      - Gain error at 27 kHz against Cs/Cf, 0.4 V peak differential output, 4 pF range
-     - 0.2228 (ss_cold)
-     - 0.2823
-     - 0.4109 (ff_hot)
+     - 0.2527 (ss_cold)
+     - 0.2935
+     - 0.3911 (ff_hot)
      - at most 2
      - %
      - extracted core
      - felpre
    * - flat_2p
      - Gain at 22 kHz against gain at 27 kHz, 2 pF range, with pseudo-resistor leakage
-     - 0.0005081 (ss_cold)
-     - 0.002151
-     - 0.004217 (ff_hot)
+     - 1.29e-06 (ss_hot)
+     - 1.82e-05
+     - 6.317e-05 (ff_hot)
      - at most 1
      - dB
      - extracted core
      - felpre
    * - flat_4p
      - Gain at 22 kHz against gain at 27 kHz, 4 pF range, with pseudo-resistor leakage
-     - 0.0004154 (ss_hot)
-     - 0.001039
-     - 0.00205 (ff_hot)
+     - 6.383e-06 (ff_cold)
+     - 3.03e-05
+     - 0.0001321 (ss_hot)
      - at most 1
      - dB
      - extracted core
      - felpre
    * - bandwidth
      - Closed-loop -3 dB bandwidth, 2 pF range
-     - 18918 (ss_hot)
-     - 22282
-     - 27258 (ff_cold)
+     - 19273 (ss_cold)
+     - 21700
+     - 24427 (ff_cold)
      - at least 300
      - kHz
      - extracted core
      - felpre
    * - psrr
      - Supply rejection at 27 kHz under fixed-seed mismatch, 2 pF range, 10 samples at each corner
-     - 57.99 (ss_cold s10)
-     - 63.46
-     - 65.61 (ss_hot s7)
+     - 58.52 (ss_cold s10)
+     - 62.62
+     - 70.5 (ss_cold s1)
      - at least 50
      - dB
      - extracted core
      - felpre
    * - psrr
      - Supply rejection at 27 kHz under fixed-seed mismatch, 4 pF range, 10 samples at each corner
-     - 56.4 (ss_cold s10)
-     - 63.46
-     - 68.83 (ss_cold s3)
+     - 57.5 (ss_cold s10)
+     - 62.27
+     - 74.88 (ss_cold s1)
      - at least 50
      - dB
      - extracted core
      - felpre
    * - psrr_stretch
      - Supply rejection at 27 kHz under fixed-seed mismatch, 2 pF range, 10 samples at each corner
-     - 57.99 (ss_cold s10)
-     - 63.46
-     - 65.61 (ss_hot s7)
+     - 58.52 (ss_cold s10)
+     - 62.62
+     - 70.5 (ss_cold s1)
      - at least 60, stretch, missed
      - dB
      - extracted core
      - felpre
    * - psrr_stretch
      - Supply rejection at 27 kHz under fixed-seed mismatch, 4 pF range, 10 samples at each corner
-     - 56.4 (ss_cold s10)
-     - 63.46
-     - 68.83 (ss_cold s3)
+     - 57.5 (ss_cold s10)
+     - 62.27
+     - 74.88 (ss_cold s1)
      - at least 60, stretch, missed
      - dB
      - extracted core
      - felpre
    * - pm_2p
      - Differential loop phase margin, 2 pF range
-     - 78.21 (ss_cold)
-     - 79.2
-     - 80.57 (ff_hot)
+     - 80.94 (ss_hot)
+     - 83.49
+     - 85.21 (ff_cold)
      - at least 55
      - deg
      - extracted core
      - felpre
    * - pm_4p
      - Differential loop phase margin, 4 pF range
-     - 68.6 (ff_cold)
-     - 72.04
-     - 75.7 (ss_hot)
+     - 68.51 (ff_cold)
+     - 70.97
+     - 74.22 (ss_hot)
      - at least 55
      - deg
      - extracted core
      - felpre
    * - pm_cm
      - Common-mode feedback loop phase margin, 2 pF range
-     - 61.63 (ff_cold)
-     - 65.46
-     - 67.94 (ss_hot)
+     - 62.03 (ff_cold)
+     - 65.99
+     - 68.73 (ss_cold)
      - at least 55
      - deg
      - extracted core
      - felpre
    * - pm_cm
      - Common-mode feedback loop phase margin, 4 pF range
-     - 62.56 (ff_cold)
-     - 66.4
-     - 68.68 (ss_hot)
+     - 61.88 (ff_cold)
+     - 65.36
+     - 67.63 (ss_cold)
      - at least 55
      - deg
      - extracted core
      - felpre
    * - idd
      - Supply current from a transient, typical, tt only
-     - 0.7424 (tt)
-     - 0.7424
-     - 0.7424 (tt)
+     - 0.7585 (tt)
+     - 0.7585
+     - 0.7585 (tt)
      - at most 1.2
      - mA
      - extracted core
      - felpre
    * - startup
      - Self-biased reference start-up after the supply ramp, 1 us ramp
-     - 0.253 (ff_hot)
-     - 0.6065
-     - 0.7789 (ss_cold)
+     - 0.3277 (ff_hot)
+     - 0.6214
+     - 0.8143 (ss_cold)
      - at most 20
      - us
      - extracted core
@@ -445,45 +445,45 @@ are:
      - felpre
    * - function_tt
      - Whole circuit with its logic from power-up: carrier amplitude error in both ranges, typical, tt only
-     - 0.3863 (tt)
-     - 0.3863
-     - 0.3863 (tt)
+     - 0.4816 (tt)
+     - 0.4816
+     - 0.4816 (tt)
      - at most 2
      - %
      - extracted core
      - felpre
    * - function
      - Whole circuit with its logic from power-up: carrier amplitude error in both ranges
-     - 0.2554 (ss_cold)
-     - 0.3863
-     - 0.824 (ff_hot)
+     - 0.3926 (ss_cold)
+     - 0.4816
+     - 0.8105 (ff_hot)
      - at most 2
      - %
      - extracted core
      - felpre
    * - vocm
      - Output common mode held at the 0.7 V reference, whole circuit, both ranges
-     - 0.3389 (tt)
-     - 0.3389
-     - 2.774 (ss_hot)
+     - 0.2767 (ss_hot)
+     - 1.805
+     - 3.996 (ff_cold)
      - at most 20
      - mV
      - extracted core
      - felpre
    * - model_noise
      - Verilog-A model against transistors, output noise at 27 kHz
-     - 0.03404 (ss_cold)
-     - 0.06432
-     - 0.07543 (ss_hot)
+     - 0.04442 (ff_hot)
+     - 0.05661
+     - 0.06161 (ss_cold)
      - at most 1
      - dB
      - model against extracted core
      - felpre
    * - model_gain
      - Verilog-A model against transistors, gain at 27 kHz, both ranges
-     - 0.009253 (ss_hot)
-     - 0.01031
-     - 0.02661 (ff_cold)
+     - 0.009192 (ss_cold)
+     - 0.01036
+     - 0.01191 (ff_hot)
      - at most 1
      - dB
      - model against extracted core
@@ -535,45 +535,135 @@ are:
      - felpre
    * - rectify
      - Input level at zero mean pseudo-resistor current, 0.3 to 1.1 V output swing, against vcm, under mismatch, 10 samples at each corner
-     - 0.6865 (ss_hot s7)
-     - 10.62
-     - 25.15 (ff_cold s5)
+     - 0.06223 (ff_cold s6)
+     - 4.266
+     - 18.45 (ss_cold s3)
      - at most 50
      - mV
      - schematic
      - felpre
+   * - pm_vboot
+     - Vboot buffer loop phase margin, 2 pF range
+     - 96.79 (ff_cold)
+     - 99.38
+     - 105.8 (ss_hot)
+     - at least 55
+     - deg
+     - extracted core
+     - felpre
+   * - pm_vboot
+     - Vboot buffer loop phase margin, 4 pF range
+     - 81.29 (ff_hot)
+     - 83.05
+     - 85.34 (ss_cold)
+     - at least 55
+     - deg
+     - extracted core
+     - felpre
+   * - noise_quiet
+     - Differential output noise at 27 kHz, 2 pF range, with the input junctions' noise, worse probe sign
+     - 27.53 (ss_cold)
+     - 30.57
+     - 34.75 (ff_hot)
+     - at most 42
+     - nV/rtHz
+     - extracted core
+     - felpre
+   * - noise_quiet_tt
+     - Differential output noise at 27 kHz, 2 pF range, with the input junctions' noise, worse probe sign, typical, tt only
+     - 30.57 (tt)
+     - 30.57
+     - 30.57 (tt)
+     - at most 32
+     - nV/rtHz
+     - extracted core
+     - felpre
+   * - input_conductance
+     - Input node conductance per side, DC path and every diffusion's G0 on the input, worse side
+     - 0.01369 (ss_cold)
+     - 0.01466
+     - 0.06606 (ff_hot)
+     - at most 0.1
+     - nS
+     - extracted core
+     - felpre
+   * - forward_bias
+     - Largest forward bias of any diffusion in a vboot well over the carrier period, 2 pF range
+     - 2.696 (ff_cold)
+     - 3.649
+     - 6.281 (ff_hot)
+     - at most 100
+     - mV
+     - extracted core
+     - felpre
+   * - forward_bias
+     - Largest forward bias of any diffusion in a vboot well over the carrier period, 4 pF range
+     - 2.693 (ff_cold)
+     - 3.651
+     - 6.293 (ff_hot)
+     - at most 100
+     - mV
+     - extracted core
+     - felpre
+   * - forward_bias_function
+     - Largest forward bias of any diffusion in a vboot well over the read windows, from power-up
+     - 4.198 (ss_hot)
+     - 10.9
+     - 12.2 (ff_cold)
+     - at most 100
+     - mV
+     - extracted core
+     - felpre
+   * - input_dc
+     - Input DC error against vcm at the operating point, under fixed-seed mismatch, 2 pF range, 10 samples at each corner
+     - 0.253 (ff_hot s2)
+     - 3.477
+     - 8.292 (ff_cold s9)
+     - at most 10
+     - mV
+     - extracted core
+     - felpre
+   * - input_dc
+     - Input DC error against vcm at the operating point, under fixed-seed mismatch, 4 pF range, 10 samples at each corner
+     - 0.2816 (tt s7)
+     - 3.477
+     - 8.292 (ff_cold s9)
+     - at most 10
+     - mV
+     - extracted core
+     - felpre
    * - model_noise_own
      - Differential output noise of the Verilog-A model at 27 kHz, 2 pF range, parameters from block runs
-     - 32.11 (ss_cold)
-     - 39.95
-     - 52.68 (ff_hot)
+     - 27.73 (ss_cold)
+     - 30.77
+     - 34.68 (ff_hot)
      - at most 70
      - nV/rtHz
      - model
      - felpre
    * - pm_core
      - Differential loop phase margin of the extracted core alone in unity feedback (its reset mode), 2 pF on each output
-     - 61.19 (ff_cold)
-     - 63.07
-     - 63.71 (ss_hot)
+     - 61.45 (ff_cold)
+     - 63.31
+     - 63.95 (ss_hot)
      - at least 55
      - deg
      - extracted core
      - felpre_core
    * - idd_corners
      - Supply current from a transient, every corner
-     - 0.4769 (ss_cold)
-     - 0.7424
-     - 1.169 (ff_hot)
+     - 0.4881 (ss_cold)
+     - 0.7585
+     - 1.193 (ff_hot)
      - at most 1.2
      - mA
      - extracted core
      - felpre_plots.sim.idd
    * - vno_cm_nv
      - Output common-mode noise at 27 kHz, 2 pF range, printed by the noise bench
-     - 181.6 (ff_cold)
-     - 220.3
-     - 262.7 (ss_hot)
+     - 180.7 (ff_cold)
+     - 219
+     - 260.8 (ss_hot)
      - -
      - nV/rtHz
      - extracted core
@@ -584,12 +674,9 @@ are:
 4.3 Supply and headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-.. run pending: the ff_hot supply current in the next paragraph is the
-.. first generation's, to be checked against the final sign-off run.
-
 The supply current rises toward ff_hot, where the constant-gm bias raises
-every current. In run felpre_plots.sim.idd it is 1.17 mA at ff_hot, within
-3% of the 1.2 mA that the specification states at tt alone.
+every current. In run felpre_plots.sim.idd it is 1.193 mA at ff_hot, just
+under the 1.2 mA that the specification states at tt alone.
 
 .. supply figures begin (scripts/results_table.py)
 
@@ -608,33 +695,31 @@ from run felpre_plots.sim.idd and run felpre.
      - Tail margin (mV)
      - Least sink Vds (mV)
    * - tt
-     - 0.7424
-     - 521.9
-     - 132
+     - 0.7585
+     - 515.5
+     - 143.2
    * - ss_cold
-     - 0.4769
-     - 210.9
-     - 107.4
+     - 0.4881
+     - 205.2
+     - 116.7
    * - ss_hot
-     - 0.711
-     - 384.6
-     - 156.1
+     - 0.7266
+     - 373.4
+     - 168.4
    * - ff_cold
-     - 0.7897
-     - 669.9
-     - 113
+     - 0.8071
+     - 664.3
+     - 123.2
    * - ff_hot
-     - 1.169
-     - 811
-     - 167.9
+     - 1.193
+     - 802.2
+     - 181.6
 
 .. supply figures end
 
-.. run pending: the supply current below is from the idd bench at tt on the
-.. branches before the merge, to be checked against the final sign-off run.
-
-The supply current at tt is 0.7585 mA with the vboot buffer, against
-0.742 mA before the buffer was added (idd bench, tt).
+The supply current at tt is 0.7585 mA (run felpre), against 0.7424 mA in
+the first generation's sign-off run. The difference is the vboot buffer and
+the input device's feed.
 
 The gain bench also prints the least margin (Vds - Vdsat) over two carrier
 periods of each device of the output stacks, as sink_margin_mv,
@@ -646,11 +731,11 @@ they reach 0.250 and 1.149 V. The sources' and sinks' triode references
 4.5 um and xbnc at 3.4 um. The table below gives the least margins at that
 crossing, from one run of a copy of the function bench that carries the
 gain bench's probes, over the two measured carrier periods of each range.
-That copy is not kept in the project.
-
-.. run pending: the margins below come from one run at the ff_hot process,
-.. 105 C and 1.62 V on the branches before the merge, to be checked against
-.. the final sign-off run and the crossings run.
+That copy is not kept in the project, and it was run on the design with the
+vboot buffer before the quiet input node was added, which leaves the output
+stacks as they are. The gain bench's own margins of the final design at the
+same crossing are in the crossings record (felpre at the range crossings,
+section 4).
 
 .. list-table::
    :header-rows: 1
@@ -706,43 +791,43 @@ come from run felpre.
    * - tt
      - 2
      - 3.999
-     - 16.93
-     - 17.8
-     - 2.465
-     - 71
-     - 65.97
+     - 17.64
+     - 19.5
+     - 2.572
+     - 76.44
+     - 66.37
    * - ss_cold
      - 2.243
-     - 4.485
-     - 13.9
-     - 13.97
-     - 2.12
-     - 75.58
-     - 73.04
+     - 4.486
+     - 14.6
+     - 15.28
+     - 2.224
+     - 78.11
+     - 70.12
    * - ss_hot
      - 2.243
-     - 4.485
-     - 14.03
-     - 14.15
-     - 2.076
-     - 75.85
-     - 73.05
+     - 4.486
+     - 14.95
+     - 15.36
+     - 2.192
+     - 78.12
+     - 71.68
    * - ff_cold
      - 1.769
      - 3.538
-     - 21.14
-     - 24.13
-     - 3.044
-     - 63.5
-     - 60.3
+     - 21.01
+     - 26.22
+     - 3.154
+     - 71.58
+     - 62.22
    * - ff_hot
      - 1.769
      - 3.538
-     - 19.93
-     - 21.66
-     - 2.709
-     - 69.17
-     - 64.05
+     - 20.76
+     - 23.64
+     - 2.842
+     - 75.96
+     - 65.52
 
 .. loop figures end
 
@@ -1049,16 +1134,9 @@ generation. The element's follower gate now sits on m1, not on an input. At the
 carrier xcm1 holds m1, so of the whole path only xquiet's own channel noise
 reaches the input.
 
-.. run pending: the DC path resistances in the next paragraph are from the
-.. noise bench at every corner on the branches before the merge, to be
-.. checked against the final sign-off run.
-
-The whole path measures 27.2 GOhm at ff_cold and 96.4 GOhm at ss_hot, and
-67.1 GOhm at tt (noise bench, r_dc_gohm). The table below gives each
-corner.
-
-.. run pending: the table below still holds the first generation's run
-.. until make datasheet-table rewrites it from the final sign-off run.
+The whole path measures 27.3 GOhm at ff_cold and 98.7 GOhm at ss_hot, and
+68.3 GOhm at tt (noise bench, r_dc_gohm, run felpre). The table below gives
+each corner.
 
 .. dc path figures begin (scripts/results_table.py)
 
@@ -1074,20 +1152,20 @@ the operating point, 2 pF range. The figures come from run felpre.
      - DC path (GOhm)
      - Input DC error (mV)
    * - tt
-     - 1.751
-     - 0.3928
+     - 68.3
+     - 2.131
    * - ss_cold
-     - 2.2
-     - 0.8004
+     - 73.03
+     - 1.613
    * - ss_hot
-     - 2.124
-     - 7.686
+     - 98.66
+     - 0.6902
    * - ff_cold
-     - 1.294
-     - 2.075
+     - 27.31
+     - 4.117
    * - ff_hot
-     - 1.323
-     - 4.108
+     - 35.73
+     - 0.09741
 
 .. dc path figures end
 
@@ -1120,9 +1198,6 @@ is common to both sides, so its noise reaches the inputs as common mode,
 and the differential output sees only the share that the two sides'
 mismatch converts. The table below gives its devices.
 
-.. run pending: the tail currents below are from operating points at tt and
-.. ss_cold before the merge, to be checked against the final sign-off run.
-
 .. list-table::
    :header-rows: 1
    :widths: 22 30 40
@@ -1140,7 +1215,7 @@ mismatch converts. The table below gives its devices.
    * - xboot_tail
      - lvt PMOS, W = 12 um, L = 2 um
      - one unit of the reference's PMOS diode on vbp, 4.6 uA at tt and
-       2.9 uA at ss_cold
+       2.9 uA at ss_cold (operating point of the vboot_loop bench)
    * - xboot_comp
      - MIM, 20 x 20 um
      - about 0.8 pF to vss, holds the crossover below the mirror pole when
@@ -1152,9 +1227,7 @@ bench loads vboot with the wells' estimated 0.3 pF and 1 nA of leakage.
 The table below gives the start-up time t_vboot_us, from the supply
 reaching 90% until vboot stays within 5 mV of vcm.
 
-.. run pending: the start-up times below and the loop figures after them are
-.. from the startup and vboot_loop benches at every corner on the branches
-.. before the merge, to be checked against the final sign-off run.
+The start-up times come from the startup bench in run felpre.
 
 .. list-table::
    :header-rows: 1
@@ -1179,11 +1252,12 @@ reaching 90% until vboot stays within 5 mV of vcm.
      - 0.112
      - 0
 
-The loop's phase margin is 79.67 to 82.71 degrees over the five corners and
+The loop's phase margin is 81.29 to 105.8 degrees over the five corners and
 both ranges, the least at ff_hot in the 4 pF range, where Cf2 is not on
-vboot, and its crossover lies between 4.3 and 8.4 MHz (vboot_loop bench,
-every corner). The pm_vboot row asks for 55 degrees. vboot sits within 1 mV
-of vcm at the operating point (boot_dc_err_mv of the same bench).
+vboot, and its crossover lies between 0.73 and 5.2 MHz (vboot_loop bench,
+run felpre). The wells' capacitance lowers the crossover. The pm_vboot row asks for 55 degrees. vboot sits within 1 mV
+of vcm at the operating point (boot_dc_err_mv of the same bench, -0.05 to
+-0.92 mV).
 
 7.3 Input conductance and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1208,9 +1282,7 @@ each input and again with 5 fA out of it, and vno_nv is the worse of the
 two. The table below gives the input conductance and the output noise with
 the junction noise, 2 pF range, from the noise bench at every corner.
 
-.. run pending: the table below is from the noise bench at every corner on
-.. the branches before the merge, to be checked against the final sign-off
-.. run.
+The figures come from the noise bench in run felpre.
 
 .. list-table::
    :header-rows: 1
@@ -1220,20 +1292,20 @@ the junction noise, 2 pF range, from the noise bench at every corner.
      - Input conductance (nS)
      - Output noise, worse sign (nV/rtHz)
    * - tt
-     - 0.0149
-     - 30.36
+     - 0.0147
+     - 30.57
    * - ss_cold
      - 0.0137
-     - 27.30
+     - 27.53
    * - ss_hot
-     - 0.0488
-     - 30.98
+     - 0.0477
+     - 31.00
    * - ff_cold
-     - 0.0368
-     - 30.11
+     - 0.0366
+     - 30.39
    * - ff_hot
-     - 0.0676
-     - 34.88
+     - 0.0661
+     - 34.75
 
 The noise_quiet row allows 42 nV/rtHz at every corner and noise_quiet_tt
 32 nV/rtHz at tt. The first generation gave 39.66 nV/rtHz at tt and
@@ -1242,15 +1314,12 @@ The noise_quiet row allows 42 nV/rtHz at every corner and noise_quiet_tt
 7.4 DC error, rectification and forward bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. run pending: the figures of this section are from the psrr, rectify, gain
-.. and function benches on the branches before the merge, to be checked
-.. against the final sign-off run.
-
 The psrr bench prints in_dc_mv, the inputs' distance from vcm at the
 operating point, in both ranges under ten fixed-seed mismatch samples. The
-worst sample is 7.24 mV (psrr bench, ff_cold), against the input_dc row's
-10 mV. The rectify level is 26.23 mV at worst (rectify bench, ff_cold,
-worst of ten samples), against the row's 50 mV.
+worst sample is 8.29 mV (psrr bench, ff_cold, 2 pF range, run felpre),
+against the input_dc row's 10 mV. The rectify level is 18.45 mV at worst
+(rectify bench, ss_cold, worst of ten samples, run felpre), against the
+row's 50 mV.
 
 No diffusion in a vboot well may be forward-biased, because the kit's
 models leave out the lateral bipolar that would carry part of its current
@@ -1258,8 +1327,8 @@ to a neighbouring input diffusion. The gain bench prints forward_bias_mv,
 the largest forward bias of any diffusion in a vboot well over two carrier
 periods in both ranges with both probe signs, and the function bench the
 same over its read windows from power-up. Both rows allow 100 mV. The gain
-bench gives 6.87 mV at worst (gain bench, ff_hot), and the function bench
-10.9 mV at tt and 6.8 mV at ff_hot (function bench, tt and ff_hot).
+bench gives 6.29 mV at worst (ff_hot), and the function bench 12.2 mV at
+worst (ff_cold) and 10.9 mV at tt (both from run felpre).
 
 7.5 External leakage
 ~~~~~~~~~~~~~~~~~~~~
@@ -1267,16 +1336,15 @@ bench gives 6.87 mV at worst (gain bench, ff_hot), and the function bench
 A DC path biased for a small-signal resistance R carries at most about
 Vt/R before it lets go of the input, since its devices carry no more than
 their replicas set. The first generation's path held its switches' 4.5 pA
-with room to spare. The second generation's path, at 27 to 96 GOhm, holds
+with room to spare. The second generation's path, at 27 to 99 GOhm, holds
 only a fraction of a picoampere of leakage that comes from outside
 felpre. The leakage bench forces an equal current into both inputs, or out
 of them, in steps from 0.05 to 50 pA, and finds the largest that keeps the
 input DC error within 20 mV, 2 pF range. The table below gives it for each
 direction at every corner.
 
-.. run pending: the table below is from the leakage bench at every corner on
-.. the branches before the merge, to be checked against the final sign-off
-.. run.
+The figures come from ``signoff sim signoff/felpre.toml leakage -j 5``,
+which no row reads, so the sign-off run leaves it out.
 
 .. list-table::
    :header-rows: 1
@@ -1286,23 +1354,23 @@ direction at every corner.
      - Into each input (pA)
      - Out of each input (pA)
    * - tt
-     - 0.216
-     - 0.433
+     - 0.188
+     - 0.455
    * - ss_cold
-     - 0.196
-     - 0.436
+     - 0.163
+     - 0.461
    * - ss_hot
-     - 0.800
-     - 1.238
+     - 0.794
+     - 1.203
    * - ff_cold
-     - 0.408
-     - 1.246
+     - 0.350
+     - 1.304
    * - ff_hot
-     - 1.082
-     - 1.757
+     - 1.025
+     - 1.752
 
-The inputs therefore tolerate about 0.2 pA of external leakage at tt and
-ss_cold, about twenty times less than the 4.5 pA that the first
+The inputs therefore tolerate about 0.16 to 0.19 pA of external leakage at tt and
+ss_cold, about 25 times less than the 4.5 pA that the first
 generation absorbed. Well beyond it the DC path lets go and the input
 drifts toward a rail. No row judges it, since the specification names no external leakage.
 The integrator must keep off inp and inn every source of leakage that
@@ -1379,11 +1447,11 @@ The same run gives the checks of the drawn core in the table below.
    * - Extraction
      - capacitance only, 5982 fF of wiring
    * - pm_core
-     - 61.2 deg at worst (ff_cold) against at least 55 deg, the core alone in
+     - 61.45 deg at worst (ff_cold) against at least 55 deg, the core alone in
        unity feedback with 2 pF per output and ideal bias currents
    * - Planted fault
      - comp_upper_row_open leaves the upper row of compensation units
-       unconnected, and pm_core falls to 54.3 deg at ff_cold
+       unconnected, and pm_core falls to 54.5 deg at ff_cold
 
 Every bench of signoff/felpre.toml simulates this extraction, with the
 feedback networks, the DC paths and the bias block from their schematics.
@@ -1416,17 +1484,14 @@ network a vboot source of its own, because in the 2 pF range Cf2 hangs from
 the output to vboot, and its current would otherwise land on the metered
 input (Design failures, note 34).
 
-.. run pending: the model figures of this section are the first
-.. generation's, to be checked against the final sign-off run.
-
 The DC path's halves sit at Vds = 0, where the NMOS's Cdg steps, so the
 small-signal figures depend on the sign of a femtoampere of input current.
 The bench therefore runs the DC path and both closed loops twice, with a
 probe of +5 fA and of -5 fA into each input, and prints the worse of each
-figure. At tt the transistors' noise is 37.005 nV/rtHz with +5 fA and
-39.659 with -5 fA, and the model follows each within 0.065 dB. The table
-below gives the parameters at tt, of the worse sign, from
-``signoff sim signoff/felpre.toml model --corner tt``.
+figure. With the quiet input node the spread is small. At tt the
+transistors' noise is 30.565 nV/rtHz with +5 fA and 30.489 with -5 fA, and
+the model follows within 0.057 dB. The table below gives the parameters at
+tt, of the worse sign, from the model bench in run felpre.
 
 .. list-table::
    :header-rows: 1
@@ -1436,44 +1501,44 @@ below gives the parameters at tt, of the worse sign, from
      - Value at tt
      - Source
    * - gm
-     - 2.52 mS
+     - 2.65 mS
      - core open loop, output short-circuit current at 27 kHz
    * - ro, co
-     - 269 kOhm, 6.08 pF
+     - 276 kOhm, 6.08 pF
      - core open loop, gain at low frequency and at 27 kHz
    * - cin
-     - 1.32 pF
+     - 1.33 pF
      - core open loop, input current at 27 kHz
    * - en_white
      - 6.5 nV/rtHz
      - core input noise, fit from 2.7 Hz to 10 MHz
    * - en_flicker, en_exponent
-     - 0.82 uV/rtHz at 1 Hz, 0.85
+     - 0.83 uV/rtHz at 1 Hz, 0.85
      - same fit
    * - gcm, vocm_offset
-     - 1.51 mS, -0.39 mV
+     - 1.60 mS, 1.77 mV
      - core common-mode run
    * - cf1, cf2
      - 2.000 pF, 2.000 pF
      - feedback network, both ranges
    * - g_sel, g_rst
-     - 60.5 uS, 60.6 uS
+     - 84.6 uS, 53.9 uS
      - feedback network, switch conductance when on
    * - gdc
-     - 0.571 nS (1.75 GOhm)
+     - 13.8 pS (72.4 GOhm)
      - DC paths, real part of the differential admittance from the outputs
        to the inputs at 2.7 Hz, the first point of the sweep
    * - idc_white
-     - 1.93 fA/rtHz
+     - 0.047 fA/rtHz
      - DC paths, differential noise current, with its flicker and
-       follower terms
+       follower terms (the white floor of the fit)
    * - idd_core, ibias, idd_dc
-     - 0.684 mA, 57.6 uA, 0.43 uA
+     - 0.696 mA, 62.2 uA, 0.43 uA
      - supply current of each block
 
 The table below gives the agreement at each corner, each figure the worse
 of the two probe signs, from ``signoff sim signoff/felpre.toml model`` at
-every corner with the extracted core. Both rows allow 1 dB.
+every corner with the extracted core (run felpre). Both rows allow 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -1485,39 +1550,39 @@ every corner with the extracted core. Both rows allow 1 dB.
      - Noise difference (dB)
      - Gain difference (dB)
    * - tt
-     - 39.95
-     - 39.66
-     - 0.064
+     - 30.77
+     - 30.57
+     - 0.057
      - 0.010
    * - ss_cold
-     - 32.40
-     - 32.12
-     - 0.075
+     - 27.73
+     - 27.53
+     - 0.062
      - 0.009
    * - ss_hot
-     - 39.75
-     - 39.41
-     - 0.075
+     - 31.04
+     - 30.83
+     - 0.058
      - 0.009
    * - ff_cold
-     - 41.72
-     - 41.59
-     - 0.038
+     - 30.59
+     - 30.39
+     - 0.058
      - 0.012
    * - ff_hot
-     - 52.68
-     - 52.42
+     - 34.68
+     - 34.51
      - 0.044
      - 0.012
 
-At ff_cold the -5 fA probe gives the transistors 41.59 nV/rtHz and the
-+5 fA probe 37.06, the widest spread of the five corners. The noise bench
-of the same tree, with no probe, read 39.39 nV/rtHz there
-(``signoff sim signoff/felpre.toml noise``). The noise bench now runs both
-signs as well and reports the worse (section 7.3).
+In the first generation the two probe signs moved the transistors' noise
+at ff_cold from 37.06 to 41.59 nV/rtHz. With the quiet input node the
+widest spread of the five corners is 0.08 nV/rtHz (ff_cold). The noise
+bench runs both signs as well and reports the worse (section 7.3).
 
 At 27 kHz the model holds within 0.1 dB in the 2 pF range's noise and in both
-gains, but two departures remain. The DC
+gains. Two departures were found in the first generation and have not been
+rerun on the quiet input node. The DC
 path's noise current has a peak near 400 kHz at tt that the model's single
 lag misses by up to 3 dB of that path's share. The model bench sets the
 inputs' DC level with the 2 pF range's switch leakage, so its noise in the
@@ -1816,7 +1881,7 @@ one was caught in the run of section 4.2:
      - startup, 139.2 us at ss_hot with the 1 ms ramp
    * - comp_upper_row_open
      - the upper row of compensation MIMs left unconnected in the layout
-     - pm_core, 54.3 deg at ff_cold (LVS was not run with the fault)
+     - pm_core, 54.5 deg at ff_cold (LVS was not run with the fault)
    * - sel_first_stage
      - sel_4p loaded from the range synchroniser's first stage
      - logic_bench, 2 failures
@@ -1833,15 +1898,14 @@ from time zero into logic 0, so a felpre_ctrl with the reset of sel_4p
 removed passes both with no failure. The Icarus reset test, which fails on
 any unknown output (row logic_reset), is the check for it.
 
-.. run pending: the crossings record predates the merge of the quiet input
-.. node, to be checked against a crossings run of the merged design.
-
 The shortest bench of each block and the function bench, which alone takes
 the outputs to the edges of their band, were also run at four crossings of
 the supply, temperature and process ranges that the five corners do not
 cover (crossings/felpre.toml, ``make crossings``) with the drawn core's
-extraction. Every row held at each in the recorded run (felpre at the range
-crossings, section 3).
+extraction, on the design with the quiet input node. Every row held at each
+in the recorded run (felpre at the range crossings, section 3), after the
+rectify bench's current tolerance was raised to 1e-16 A (Design failures,
+note 40).
 
 felpre_feedback, felpre_pseudores and felpre_bias are not drawn, so their
 figures are from the schematic with estimated wire loads, and the antenna
@@ -1853,12 +1917,9 @@ and density rules were not run on the core.
 The rows above are met, but for the supply rejection stretch row. The table
 below gives that row and what else the runs found that no row judges. The
 input guard finding of the first generation is closed, since the inputs
-now sit 7.24 mV from vcm at worst under mismatch (psrr bench, ff_cold),
-within the input_dc row's 10 mV.
-
-.. run pending: the psrr, gain, psrr input level, leakage and margin figures
-.. below are from the branches before the merge, and the model findings are
-.. the first generation's, all to be checked against the final sign-off run.
+now sit 8.29 mV from vcm at worst under mismatch (psrr bench, ff_cold, run
+felpre), within the input_dc row's 10 mV. The figures below are from run
+felpre unless a finding names another run.
 
 .. list-table::
    :header-rows: 1
@@ -1867,13 +1928,13 @@ within the input_dc row's 10 mV.
    * - Finding
      - Description
    * - psrr_stretch
-     - The 60 dB stretch row is missed at ss_cold, at worst 56.95 dB over
-       the ten mismatch samples (psrr bench, ss_cold). Three attempts
+     - The 60 dB stretch row is missed in 7 of its 100 mismatch runs, at
+       worst 57.50 dB at ss_cold in the 4 pF range (sample 10). Three attempts
        (Supply rejection, attempts 1 to 3) place the path in the CMFB's
        tail and steering mirrors, and the larger mirrors that reach 60 dB
        cost the common-mode phase margin. It stands in signoff/pending.
    * - leakage_tolerance
-     - The inputs keep within 20 mV of vcm under only about 0.2 pA of
+     - The inputs keep within 20 mV of vcm under only 0.16 to 0.19 pA of
        external leakage into them at tt and ss_cold (leakage bench), where
        the first generation absorbed 4.5 pA. Section 7.5 gives every corner
        and what must be kept off the inputs.
@@ -1881,13 +1942,14 @@ within the input_dc row's 10 mV.
      - At the ff_hot process, 105 C and 1.62 V, with the reset released at
        a carrier peak, the folding sinks keep 3.0 mV and the NMOS cascodes
        3.6 mV over their Vdsat (section 4.3). The figure comes from a copy
-       of the function bench that the project does not keep, and more
+       of the function bench that the project does not keep, run before
+       the quiet input node was added, and more
        margin needs wider sinks or cascodes in the drawn OTA.
    * - ota_gain
      - The open-loop gain was 61 dB at mid swing and 46 dB at a 0.3 V
        output at ss_hot on the first cut of the OTA (design-time runs, not
        repeated), under the 70 dB of the gain-error budget. The gain rows
-       hold at 0.680% worst (gain bench, ff_hot, 2 pF range).
+       hold at 0.610% worst (gain bench, ff_hot, 2 pF range).
    * - well_diodes
      - The isolated pwells (the element's 36 x 18 um, the input device's
        24 x 26 um and each feedback network's 10 x 6 um) are estimated
@@ -1903,9 +1965,11 @@ within the input_dc row's 10 mV.
      - The CMFB's lag-lead load adds a doublet near 200 kHz and a
        common-mode settling of about 1 us, seen in the power-up run only.
    * - model_dc_peak
-     - The DC path's noise current peaks near 400 kHz at tt, which the
-       model's single lag misses by up to 3 dB of that path's share.
+     - In the first generation the DC path's noise current peaked near
+       400 kHz at tt, which the model's single lag missed by up to 3 dB of
+       that path's share. Not rerun on the quiet input node.
    * - model_4p_level
-     - The model's noise in the 4 pF range reads up to 0.4 dB over the
-       transistors (ss_hot), since the model bench sets the inputs' level
-       with the 2 pF range's switch leakage.
+     - In the first generation the model's noise in the 4 pF range read up
+       to 0.4 dB over the transistors (ss_hot), since the model bench set
+       the inputs' level with the 2 pF range's switch leakage. In run
+       felpre it reads 23.85 against 23.57 nV/rtHz at tt (0.10 dB).

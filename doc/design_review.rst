@@ -92,9 +92,9 @@ that covers it.
      - The CI run of 70 CPU-minutes does not fit two cores, before faults.
      - medium
      - Faults aim at short benches, and the function bench reads two carrier
-       periods in each range. The clean-clone run of the README took 1652 s
-       and 154 CPU-minutes on 8 cores, more than twice the plan's estimate.
-     - CI time printed by .ci/run and recorded in the README (run pending).
+       periods in each range. The clean-clone run of the README took CI_WALL s
+       and CI_CPU CPU-minutes on 8 cores.
+     - CI time printed by .ci/run and recorded in the README.
    * - S1
      - A pseudo-resistor with every well on the output side conducts
        differently in each direction, so the carrier's mean current moves both
@@ -233,8 +233,9 @@ The plan of the second generation (quiet DC path, chopped mode, every block
 drawn, new budgets) was reviewed before design work by reading, hand
 calculation and short .op and .noise runs on the kit's models. The chopped
 mode is not built yet, so the rows of cases G1 and G2 give the planned fix
-and the planned coverage only. Rows marked (run pending) give a fix that is
-planned or in progress, and must be checked against the final run.
+and the planned coverage only. The figures of the other rows come from the
+clean-clone sign-off run of the README (run felpre) unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -275,43 +276,46 @@ planned or in progress, and must be checked against the final run.
        have G0 = 0.166 nS per side, whose 4kT G0 noise is about 42 nV/rtHz
        at 5 kHz, and ngspice's .noise gives the kit's MOS junctions no noise.
      - high
-     - Planned by the rework of the input node: the input node's total
-       conductance per side (DC path and every junction's G0) at or below
-       0.1 nS at every corner, and the junctions' noise (4kT G0 near zero
-       bias, 2qI reverse-biased) added to the noise bench from the
-       operating point (run pending).
-     - input_conductance row and the noise row with the junction noise, at
-       every corner (run pending).
+     - Fewer and minimum diffusions on each input (xrst_in and xjoin share
+       one, xquiet has its own), and a DC path of 27 to 99 GOhm. The noise
+       bench reads every diffusion's G0 from the operating point and adds
+       the junctions' noise (4kT G0 near zero bias, 2qI reverse-biased).
+       The input node's conductance is 0.066 nS at worst (ff_hot).
+     - input_conductance row (at most 0.1 nS), and noise_quiet and
+       noise_quiet_tt with the junction noise, 34.75 nV/rtHz at worst
+       (ff_hot) and 30.57 at tt.
    * - G4
      - At ff_hot with the reset released at a carrier peak, the output-side
        diffusion of xreset sits 0.44 V below its vboot well and conducts
        70.6 nA, part of which a lateral NPN would carry into the input.
      - medium
-     - Planned by the rework of the input node: only input-side diffusions
-       in vboot wells, and every switch between an input and an output a
-       T-switch whose middle node is held at vboot while it is off
-       (run pending).
-     - forward_bias row, the largest forward bias of any diffusion in a
-       vboot well over the period of the gain and function benches, at most
-       0.1 V (run pending).
+     - Only diffusions that never swing sit in vboot wells. The reset is a
+       T-switch whose middle node is held at vboot while it is off, and
+       Cf2's switched plate is held at vboot in the 2 pF range, so no
+       range switch sits between an input and an output.
+     - forward_bias and forward_bias_function rows (at most 0.1 V), 6.29 mV
+       at worst in the gain bench (ff_hot) and 12.2 mV in the function
+       bench (ff_cold).
    * - G5
      - The plan's CI budget started from 680 s on another machine, where the
        recorded run took 1652 s and 154 CPU-minutes.
      - medium
      - The target is the specification's 30 minutes as .ci/run prints it on
-       the recording machine. Each new chopped bench is timed at ss_cold
-       before it lands (run pending).
-     - the wall and CPU time that .ci/run prints, recorded in the README
-       (run pending).
+       the recording machine. Each new chopped bench is to be timed at
+       ss_cold before it lands. The clean-clone run with the quiet input
+       node took CI_WALL s and CI_CPU CPU-minutes.
+     - the wall and CPU time that .ci/run prints, recorded in the README.
    * - G6
      - A DC path of 20 GOhm holds only about 1.3 pA, so 2 pA of external
        leakage into an input would let it drift to a rail.
      - medium
-     - Planned by the rework of the input node: a leakage bench finds the
-       largest external leakage per input that keeps the input DC error
-       within 20 mV at every corner, and the datasheet states it beside the
-       first generation's 4.5 pA (run pending).
-     - the leakage bench's figure in the datasheet (run pending).
+     - No limit, since the specification names no external leakage. The
+       leakage bench finds the largest external leakage per input that
+       keeps the input DC error within 20 mV, and the datasheet states it
+       beside the first generation's 4.5 pA: 0.16 pA into each input at
+       ss_cold, 1.0 pA at ff_hot.
+     - ``signoff sim signoff/felpre.toml leakage -j 5``, in the datasheet's
+       External leakage section.
 
 4 Review of the landed design
 -----------------------------
@@ -336,37 +340,38 @@ each case, and the runs named in it are those of the repairs that followed.
        37.00 nV/rtHz, and the noise stretch row is met by 0.34 nV inside
        that spread.
      - high
-     - The model bench takes its DC-path parameters and its comparison with
-       a probe of +5 fA and of -5 fA into each input and keeps the worse.
-       The noise and gain benches are planned to run both signs in the
-       rework of the input node (run pending).
-     - model_noise and model_gain rows. At tt the transistors give 37.005
-       (+5 fA) and 39.659 nV/rtHz (-5 fA), the model 37.19 and 39.955, a
-       worst difference of 0.064 dB in noise and 0.010 dB in gain. At
-       ff_hot the worst differences are 0.044 and 0.012 dB (``signoff sim
-       signoff/felpre.toml model``). Noise and gain rows with both signs
-       (run pending).
+     - The noise, gain and model benches run the DC path with a probe of
+       +5 fA and of -5 fA into each input and keep the worse. With the quiet
+       input node the spread is small: at tt the noise is 30.566 (+5 fA)
+       and 30.490 nV/rtHz (-5 fA), at ff_cold 30.391 and 30.314.
+     - noise, noise_quiet, gain_2p, gain_4p, model_noise and model_gain
+       rows, each figure the worse sign. The model follows within 0.062 dB
+       in noise and 0.012 dB in gain at every corner.
    * - L2
      - ff_hot process at 1.62 V with the reset released at a carrier peak
        takes the PMOS cascode 21 mV into triode and the NMOS cascode 17 mV
        past its limit, and no run covers that crossing.
      - medium
-     - Planned with the vboot buffer: the gain bench prints the sinks' and
-       cascodes' least margin over the period, and the function bench joins
-       the crossings run (run pending).
-     - the gain bench's margin figures and the crossings record
-       (run pending).
+     - The sources' and sinks' triode references were resized (xbpc 3 to
+       4.5 um, xbnc 4 to 3.4 um), and at that crossing the function bench's
+       band (0.250 to 1.149 V) leaves the sinks 3.0 mV and the NMOS
+       cascodes 3.6 mV, from one run of an unkept copy of the function
+       bench with the gain bench's probes. The case is listed with these
+       figures in the datasheet's open findings.
+     - the gain bench's margin figures (sink, NMOS cascode, PMOS source and
+       PMOS cascode) and the crossings record, which now runs the function
+       bench (0.85% at ff_hot_lv).
    * - L3
      - At ss_hot in the 4 pF range the input half carries 4 pA of leakage
        against its replica's 26 pA, and one mismatch sample sat 19.8 mV
        from vcm against the 20 mV guard.
      - medium
-     - Planned by the rework of the input node: the quiet DC path takes the
-       leakage off the inputs, and the datasheet gives both ranges
-       (run pending).
-     - input_dc in both ranges, forward_bias, input_conductance, the noise
-       row with junction noise and both probe signs, and the leakage bench
-       (run pending).
+     - The quiet input node puts no reverse-biased junction on an input in
+       either range, so the inputs sit 8.29 mV from vcm at worst under
+       mismatch (ff_cold, 2 pF range), and 3.53 mV at ss_hot.
+     - input_dc row in both ranges (at most 10 mV) under ten mismatch
+       samples at every corner, and the 20 mV guard of every
+       operating-point bench.
    * - L4
      - The flow's check found "Corner: slow" and "Corner: fast" anywhere in
        the final report, so a report with every path relabelled slow
@@ -395,9 +400,9 @@ each case, and the runs named in it are those of the repairs that followed.
        guard's sample, LVS under a fault that was not run, stale figures).
      - medium
      - Each claim corrected against its run, and documents cited by title
-       and section. Figures that need the final run are marked (run
-       pending) where they stand.
-     - reading the documents against the final run (run pending).
+       and section. The README's table and the datasheet's characteristics
+       are written by scripts/results_table.py from the clean-clone run.
+     - reading the documents against the clean-clone run of the README.
    * - L7
      - d_cosim turns an X held from time zero into logic 0, so a felpre_ctrl
        with the reset of sel_4p removed passes the function and logic

@@ -250,11 +250,8 @@ the README.
     Without its compensation capacitor the buffer's loop had only 64.6 to
     65.6 degrees with a 30 fF load, since its crossover rose toward the
     mirror pole. Fix: a 20 x 20 um MIM (about 0.8 pF) on vboot, which holds
-    the crossover between 4.3 and 8.4 MHz and the margin at 79.67 degrees
-    or more (vboot_loop bench, every corner).
-
-    .. run pending: the loop figures of this note are from the branch runs
-    .. before the merge, to be checked against the final sign-off run.
+    the margin at 81.29 degrees or more with the wells' real load
+    (vboot_loop bench, every corner, run felpre).
 
 37. Wider sinks unbalanced the folded branches
     Low-side margin at the fast, hot, low-supply crossing was first sought

@@ -77,7 +77,8 @@ def readme_table(run):
         numbers = sorted(float(value) for value in typical)
         typical_text = (f"{numbers[0]:.4g} to {numbers[-1]:.4g}" if len(numbers) > 2
                         else " / ".join(f"{value:.4g}" for value in numbers) or "-")
-        worst_text = f"{float(worst):.4g}" if worst else "-"
+        worst_text = f"{float(worst):.4g} {unit}" if worst else "-"
+        typical_text = f"{typical_text} {unit}" if numbers else typical_text
         print(f"| {name} | {limit} {unit} | {typical_text} | {worst_text} | {where or '-'} | {status} | {bench} | {ROW_VIEWS.get(name) or core_view(bench)} |")
 
 

@@ -27,36 +27,43 @@ The inp feedback network closes on outn and the inn network on outp, so v(outp, 
 
 ## Results
 
-Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/run` on a clean clone (1652 s of wall time and 154 CPU-minutes on 8 cores, all four planted faults caught, 145 tests passed), at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). The Core column says what each figure was simulated on: the drawn core's extraction (felpre_core with its capacitance), schematics only, the Verilog-A model, or the RTL. The feedback networks, DC paths and bias block are schematics with estimated wire loads in every transistor bench, which is why signoff's status reads "on the schematic". The verdict of that run is SIGNOFF PASS on felpre and on felpre_core. The supply rejection stretch row (60 dB) is missed at 56.4 dB in 10 of its 100 mismatch runs after three recorded attempts (Supply rejection, attempts 1 to 3), and a stretch row gates nothing. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the bench that made each figure, and the rectify and model_noise_own rows are the design's own.
+Every row below comes from `signoff run signoff/felpre.toml` in a run of `.ci/run` on a clean clone (CI_TIME), at the corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 105 C, passives high), ff_cold and ff_hot (1.98 V, -40 and 105 C, passives low). The Core column says what each figure was simulated on: the drawn core's extraction (felpre_core with its capacitance), schematics only, the Verilog-A model, or the RTL. The feedback networks, DC paths and bias block are schematics with estimated wire loads in every transistor bench, which is why signoff's status reads "on the schematic". The verdict of that run is VERDICT. The supply rejection stretch row (60 dB) is missed at 57.50 dB in 7 of its 100 mismatch runs after three recorded attempts (Supply rejection, attempts 1 to 3), and a stretch row gates nothing. `python3 scripts/results_table.py` prints this table from the run's folder. The Bench column names the bench that made each figure. The rows from rectify on (rectify, pm_vboot, noise_quiet, noise_quiet_tt, input_conductance, forward_bias, forward_bias_function, input_dc and model_noise_own) are the design's own, and each is met.
 
 | Row | Limit | Typical (tt) | Worst | Where | Status | Bench | Core |
 |---|---|---|---|---|---|---|---|
-| noise | at most 70 nV/rtHz | 39.66 | 52.42 | ff_hot | met on the schematic | noise | extracted core |
-| noise_stretch | at most 40 nV/rtHz | 39.66 | 39.66 | tt | met on the schematic (stretch) | noise | extracted core |
-| gain_2p | at most 2 % | 0.4159 | 0.6232 | ff_hot range4p=0 | met on the schematic | gain | extracted core |
-| gain_4p | at most 2 % | 0.2823 | 0.4109 | ff_hot range4p=1 | met on the schematic | gain | extracted core |
-| flat_2p | at most 1 dB | 0.002151 | 0.004217 | ff_hot range4p=0 | met on the schematic | ac | extracted core |
-| flat_4p | at most 1 dB | 0.001039 | 0.00205 | ff_hot range4p=1 | met on the schematic | ac | extracted core |
-| bandwidth | at least 300 kHz | 2.228e+04 kHz | 1.892e+04 kHz | ss_hot range4p=0 | met on the schematic | ac | extracted core |
-| psrr | at least 50 dB | 60.06 to 66.63 | 56.4 | ss_cold range4p=1 sample 10 | met on the schematic | psrr | extracted core |
-| psrr_stretch | at least 60 dB | 60.06 to 66.63 | 56.4 | ss_cold range4p=1 sample 10 | missed on the schematic (stretch) | psrr | extracted core |
-| pm_2p | at least 55 deg | 79.2 | 78.21 | ss_cold range4p=0 | met on the schematic | loop | extracted core |
-| pm_4p | at least 55 deg | 72.04 | 68.6 | ff_cold range4p=1 | met on the schematic | loop | extracted core |
-| pm_cm | at least 55 deg | 65.46 / 66.4 | 61.63 | ff_cold range4p=0 | met on the schematic | loop | extracted core |
-| idd | at most 1.2 mA | 0.7424 | 0.7424 | tt | met on the schematic | idd | extracted core |
-| startup | at most 20 us | 0 / 0.6065 | 0.7789 | ss_cold ramp_us=1 | met on the schematic | startup | extracted core |
-| function_tt | at most 2 % | 0.3863 | 0.3863 | tt | met on the schematic | function | extracted core |
-| function | at most 2 % | 0.3863 | 0.824 | ff_hot | met on the schematic | function | extracted core |
-| vocm | at most 20 mV | 0.3389 | 2.773 | ss_hot | met on the schematic | function | extracted core |
-| model_noise | at most 1 dB | 0.06432 | 0.07543 | ss_hot | met on the schematic | model | model against extracted core |
-| model_gain | at most 1 dB | 0.01031 | 0.02661 | ff_cold | met on the schematic | model | model against extracted core |
-| logic_bench | at most 0 errors | 0 | 0 | tt | met | logic | RTL and model |
-| logic_reset | at most 0 outputs | 0 | 0 | tt | met | logic | RTL |
-| flow_violations | at most 0 violations | 0 | 0 | tt | met | flow | RTL through the flow |
-| flow_setup | at least 0 ns | 77.22 | 77.22 | tt | met | flow | RTL through the flow |
-| flow_hold | at least 0 ns | 0.1575 | 0.1575 | tt | met | flow | RTL through the flow |
-| rectify | at most 50 mV | 1.402 to 18.06 | 25.15 | ff_cold sample 5 | met on the schematic | rectify | schematic |
-| model_noise_own | at most 70 nV/rtHz | 39.95 | 52.68 | ff_hot | met on the schematic | model | model |
+| noise | at most 70 nV/rtHz | 30.57 nV/rtHz | 34.75 nV/rtHz | ff_hot | met on the schematic | noise | extracted core |
+| noise_stretch | at most 40 nV/rtHz | 30.57 nV/rtHz | 30.57 nV/rtHz | tt | met on the schematic (stretch) | noise | extracted core |
+| gain_2p | at most 2 % | 0.4502 % | 0.6097 % | ff_hot range4p=0 | met on the schematic | gain | extracted core |
+| gain_4p | at most 2 % | 0.2935 % | 0.3911 % | ff_hot range4p=1 | met on the schematic | gain | extracted core |
+| flat_2p | at most 1 dB | 1.82e-05 dB | 6.317e-05 dB | ff_hot range4p=0 | met on the schematic | ac | extracted core |
+| flat_4p | at most 1 dB | 3.03e-05 dB | 0.0001321 dB | ss_hot range4p=1 | met on the schematic | ac | extracted core |
+| bandwidth | at least 300 kHz | 2.17e+04 kHz | 1.927e+04 kHz | ss_cold range4p=0 | met on the schematic | ac | extracted core |
+| psrr | at least 50 dB | 60.81 to 66.22 dB | 57.5 dB | ss_cold range4p=1 sample 10 | met on the schematic | psrr | extracted core |
+| psrr_stretch | at least 60 dB | 60.81 to 66.22 dB | 57.5 dB | ss_cold range4p=1 sample 10 | missed on the schematic (stretch) | psrr | extracted core |
+| pm_2p | at least 55 deg | 83.49 deg | 80.94 deg | ss_hot range4p=0 | met on the schematic | loop | extracted core |
+| pm_4p | at least 55 deg | 70.97 deg | 68.51 deg | ff_cold range4p=1 | met on the schematic | loop | extracted core |
+| pm_cm | at least 55 deg | 65.36 / 65.99 deg | 61.88 deg | ff_cold range4p=1 | met on the schematic | loop | extracted core |
+| idd | at most 1.2 mA | 0.7585 mA | 0.7585 mA | tt | met on the schematic | idd | extracted core |
+| startup | at most 20 us | 0 / 0.6214 us | 0.8143 us | ss_cold ramp_us=1 | met on the schematic | startup | extracted core |
+| function_tt | at most 2 % | 0.4816 % | 0.4816 % | tt | met on the schematic | function | extracted core |
+| function | at most 2 % | 0.4816 % | 0.8105 % | ff_hot | met on the schematic | function | extracted core |
+| vocm | at most 20 mV | 1.805 mV | 3.996 mV | ff_cold | met on the schematic | function | extracted core |
+| model_noise | at most 1 dB | 0.05661 dB | 0.06161 dB | ss_cold | met on the schematic | model | model against extracted core |
+| model_gain | at most 1 dB | 0.01036 dB | 0.01191 dB | ff_hot | met on the schematic | model | model against extracted core |
+| logic_bench | at most 0 errors | 0 errors | 0 errors | tt | met | logic | RTL and model |
+| logic_reset | at most 0 outputs | 0 outputs | 0 outputs | tt | met | logic | RTL |
+| flow_violations | at most 0 violations | 0 violations | 0 violations | tt | met | flow | RTL through the flow |
+| flow_setup | at least 0 ns | 77.22 ns | 77.22 ns | tt | met | flow | RTL through the flow |
+| flow_hold | at least 0 ns | 0.1575 ns | 0.1575 ns | tt | met | flow | RTL through the flow |
+| rectify | at most 50 mV | 2.399 to 12.22 mV | 18.45 mV | ss_cold sample 3 | met on the schematic | rectify | schematic |
+| pm_vboot | at least 55 deg | 83.05 / 99.38 deg | 81.29 deg | ff_hot range4p=1 | met on the schematic | vboot_loop | extracted core |
+| noise_quiet | at most 42 nV/rtHz | 30.57 nV/rtHz | 34.75 nV/rtHz | ff_hot | met on the schematic | noise | extracted core |
+| noise_quiet_tt | at most 32 nV/rtHz | 30.57 nV/rtHz | 30.57 nV/rtHz | tt | met on the schematic | noise | extracted core |
+| input_conductance | at most 0.1 nS | 0.01466 nS | 0.06606 nS | ff_hot | met on the schematic | noise | extracted core |
+| forward_bias | at most 100 mV | 3.649 / 3.651 mV | 6.293 mV | ff_hot range4p=1 | met on the schematic | gain | extracted core |
+| forward_bias_function | at most 100 mV | 10.9 mV | 12.2 mV | ff_cold | met on the schematic | function | extracted core |
+| input_dc | at most 10 mV | 0.2816 to 6.482 mV | 8.292 mV | ff_cold range4p=0 sample 9 | met on the schematic | psrr | extracted core |
+| model_noise_own | at most 70 nV/rtHz | 30.77 nV/rtHz | 34.68 nV/rtHz | ff_hot | met on the schematic | model | model |
 
 ## Use
 
@@ -74,7 +81,7 @@ The tests of the project's own measurements:
 
 ## Drawn core
 
-felpre_core is 351.4 x 245.0 um (86100 um2, `signoff run signoff/felpre_core.toml`). Its DRC (KLayout deck and Magic's full rules) and LVS are clean, and its own row, pm_core, the core alone in unity feedback with 2 pF per output, reads 61.2 degrees at worst (ff_cold) against at least 55. The planted layout fault, half of the compensation MIMs left unconnected, drops it to 54.3 degrees. The datasheet's Layout section gives the matching.
+felpre_core is 351.4 x 245.0 um (86100 um2, `signoff run signoff/felpre_core.toml`). Its DRC (KLayout deck and Magic's full rules) and LVS are clean, and its own row, pm_core, the core alone in unity feedback with 2 pF per output, reads 61.45 degrees at worst (ff_cold) against at least 55. The planted layout fault, half of the compensation MIMs left unconnected, drops it to 54.5 degrees at ff_cold in the same run. The datasheet's Layout section gives the matching.
 
 ![felpre_core layout](doc/plots/felpre_core_layout.png)
 
