@@ -1878,7 +1878,7 @@ one was caught in the run of section 4.2:
    * - startup_sense_on_vres
      - the start-up sense device tied to the wrong node, so the reference
        settles tens of microseconds late
-     - startup, 139.2 us at ss_hot with the 1 ms ramp
+     - startup, 139.3 us at ss_hot with the 1 ms ramp
    * - comp_upper_row_open
      - the upper row of compensation MIMs left unconnected in the layout
      - pm_core, 54.5 deg at ff_cold (LVS was not run with the fault)

@@ -92,8 +92,8 @@ that covers it.
      - The CI run of 70 CPU-minutes does not fit two cores, before faults.
      - medium
      - Faults aim at short benches, and the function bench reads two carrier
-       periods in each range. The clean-clone run of the README took CI_WALL s
-       and CI_CPU CPU-minutes on 8 cores.
+       periods in each range. The clean-clone run of the README took 704 s
+       and 70 CPU-minutes on 8 cores.
      - CI time printed by .ci/run and recorded in the README.
    * - S1
      - A pseudo-resistor with every well on the output side conducts
@@ -303,7 +303,7 @@ another run.
      - The target is the specification's 30 minutes as .ci/run prints it on
        the recording machine. Each new chopped bench is to be timed at
        ss_cold before it lands. The clean-clone run with the quiet input
-       node took CI_WALL s and CI_CPU CPU-minutes.
+       node took 704 s and 70 CPU-minutes.
      - the wall and CPU time that .ci/run prints, recorded in the README.
    * - G6
      - A DC path of 20 GOhm holds only about 1.3 pA, so 2 pA of external
