@@ -38,18 +38,7 @@ def table(name):
 
 def logged(name):
     """The last value that the deck itself printed under name in run.log."""
-    path = folder() / "run.log"
-    try:
-        text = path.read_text(errors="replace")
-    except OSError:
-        raise MeasureError(f"no run log at {path}") from None
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-    if not found:
-        raise MeasureError(f"the run log prints no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise MeasureError(f"the run log prints {name} = {found[-1]}") from None
+    return logged_all(name)[-1]
 
 
 def logged_all(name):
