@@ -63,50 +63,48 @@ print tail_vsd_mv tail_margin_mv
 * diffusions on each input
 * xrst_in and xjoin of the feedback network and xquiet of the DC path have
 * their source on in.
-let vt = 8.617333e-5*(v(temp)+273.15)
 let g_fbp_ns = 1e9*(@m.xdut.xopen.xfbp.xrst_in.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xfbp.xjoin.msky130_fd_pr__nfet_01v8[gbs])
 let g_fbn_ns = 1e9*(@m.xdut.xopen.xfbn.xrst_in.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xfbn.xjoin.msky130_fd_pr__nfet_01v8[gbs])
 let g_qp_ns = 1e9*@m.xdut.xopen.xprp.xquiet.msky130_fd_pr__nfet_01v8[gbs]
 let g_qn_ns = 1e9*@m.xdut.xopen.xprn.xquiet.msky130_fd_pr__nfet_01v8[gbs]
 print g_fbp_ns g_fbn_ns g_qp_ns g_qn_ns
 
-* noise, 5 fA into each input
-let ip = abs(@m.xdut.xopen.xfbp.xrst_in.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xfbp.xjoin.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xprp.xquiet.msky130_fd_pr__nfet_01v8[ibs])
-let in = abs(@m.xdut.xopen.xfbn.xrst_in.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xfbn.xjoin.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xprn.xquiet.msky130_fd_pr__nfet_01v8[ibs])
-let g_junp_ns = g_fbp_ns + g_qp_ns + 1e9*ip/(2*vt)
-let g_junn_ns = g_fbn_ns + g_qn_ns + 1e9*in/(2*vt)
-print g_junp_ns g_junn_ns
-let rp = 1e9/g_junp_ns
-let rn = 1e9/g_junn_ns
-alter rjunp = rp
-alter rjunn = rn
-noise v(outp,outn) vsp dec 40 10k 100k
-setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata noise_pos.txt onoise_spectrum
+
+* noise with 5 fA into each input, then 5 fA out of it
+foreach probe 5e-15 -5e-15
+  alter iprobep dc = $probe
+  alter iproben dc = $probe
+  op
+  if $probe > 0
+    set spectrum = noise_pos.txt
+  else
+    set spectrum = noise_neg.txt
+  end
+  let in_dc_err_mv = 1000*max(abs(v(inp)-v(vcm)), abs(v(inn)-v(vcm)))
+  print in_dc_err_mv
+  let vt = 8.617333e-5*(v(temp)+273.15)
+  let ip = abs(@m.xdut.xopen.xfbp.xrst_in.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xfbp.xjoin.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xprp.xquiet.msky130_fd_pr__nfet_01v8[ibs])
+  let in = abs(@m.xdut.xopen.xfbn.xrst_in.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xfbn.xjoin.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xprn.xquiet.msky130_fd_pr__nfet_01v8[ibs])
+  let gp = @m.xdut.xopen.xfbp.xrst_in.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xfbp.xjoin.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xprp.xquiet.msky130_fd_pr__nfet_01v8[gbs]
+  let gn = @m.xdut.xopen.xfbn.xrst_in.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xfbn.xjoin.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xprn.xquiet.msky130_fd_pr__nfet_01v8[gbs]
+  let g_junp_ns = 1e9*(gp + ip/(2*vt))
+  let g_junn_ns = 1e9*(gn + in/(2*vt))
+  print g_junp_ns g_junn_ns
+  let rp = 1e9/g_junp_ns
+  let rn = 1e9/g_junn_ns
+  alter rjunp = rp
+  alter rjunn = rn
+  noise v(outp,outn) vsp dec 40 10k 100k
+  setplot previous
+  wrdata $spectrum onoise_spectrum
+end
 
 * output common mode, as a single-ended reader sees it
 noise v(cm) vsp dec 40 10k 100k
-setplot noise3
+setplot previous
 wrdata noise_cm.txt onoise_spectrum
-
-* noise, 5 fA out of each input
-alter iprobep dc = -5f
-alter iproben dc = -5f
-op
-let vt = 8.617333e-5*(v(temp)+273.15)
-let ip = abs(@m.xdut.xopen.xfbp.xrst_in.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xfbp.xjoin.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xprp.xquiet.msky130_fd_pr__nfet_01v8[ibs])
-let in = abs(@m.xdut.xopen.xfbn.xrst_in.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xfbn.xjoin.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xdut.xopen.xprn.xquiet.msky130_fd_pr__nfet_01v8[ibs])
-let gp = @m.xdut.xopen.xfbp.xrst_in.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xfbp.xjoin.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xprp.xquiet.msky130_fd_pr__nfet_01v8[gbs]
-let gn = @m.xdut.xopen.xfbn.xrst_in.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xfbn.xjoin.msky130_fd_pr__nfet_01v8[gbs] + @m.xdut.xopen.xprn.xquiet.msky130_fd_pr__nfet_01v8[gbs]
-let rp = 1/(gp + ip/(2*vt))
-let rn = 1/(gn + in/(2*vt))
-alter rjunp = rp
-alter rjunn = rn
-noise v(outp,outn) vsp dec 40 10k 100k
-setplot noise5
-wrdata noise_neg.txt onoise_spectrum
 
 * DC path probe, from its input
 ac lin 1 0.1 0.1
