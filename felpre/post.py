@@ -138,31 +138,31 @@ def psrr():
     return {"psrr_db": 20 * math.log10(signal / supply), "in_dc_mv": max(logged_all("in_dc_err_mv"))}
 
 
+def loop_margin(name):
+    """Phase margin and crossover of a double-injection table."""
+    data = table(name)
+    gain = measure.loop_gain(*(measure.column(data, part) for part in ("va", "vb", "ifw", "idr")))
+    margin, crossover = measure.phase_margin(measure.column(data, "frequency"), gain)
+    return margin, crossover / 1e6
+
+
 def loop():
     input_guard()
     figures = {}
     for mode, name in (("dm", "pm_deg"), ("cm", "pm_cm_deg"), ("rst", "pm_reset_deg")):
-        data = table(f"loop_{mode}.txt")
-        gain = measure.loop_gain(*(measure.column(data, part) for part in ("va", "vb", "ifw", "idr")))
-        margin, crossover = measure.phase_margin(measure.column(data, "frequency"), gain)
-        figures[name] = margin
-        figures[name.replace("pm", "fc").replace("_deg", "_mhz")] = crossover / 1e6
+        figures[name], figures[name.replace("pm", "fc").replace("_deg", "_mhz")] = loop_margin(f"loop_{mode}.txt")
     return figures
 
 
 def core_loop():
-    data = table("loop_dm.txt")
-    gain = measure.loop_gain(*(measure.column(data, part) for part in ("va", "vb", "ifw", "idr")))
-    margin, crossover = measure.phase_margin(measure.column(data, "frequency"), gain)
-    return {"pm_deg": margin, "fc_mhz": crossover / 1e6}
+    margin, crossover = loop_margin("loop_dm.txt")
+    return {"pm_deg": margin, "fc_mhz": crossover}
 
 
 def vboot_loop():
     input_guard()
-    data = table("vboot_loop.txt")
-    gain = measure.loop_gain(*(measure.column(data, part) for part in ("va", "vb", "ifw", "idr")))
-    margin, crossover = measure.phase_margin(measure.column(data, "frequency"), gain)
-    return {"pm_deg": margin, "fc_mhz": crossover / 1e6}
+    margin, crossover = loop_margin("vboot_loop.txt")
+    return {"pm_deg": margin, "fc_mhz": crossover}
 
 
 def idd():
