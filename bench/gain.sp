@@ -65,85 +65,51 @@ save @m.xpcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpcaspn.msky130_fd_pr__pf
 set wr_singlescale
 set wr_vecnames
 
-* 5 fA into each input
-op
-let in_dc_err_mv = 1000*max(abs(v(inp)-v(vcm)), abs(v(inn)-v(vcm)))
-print in_dc_err_mv
-tran 0.1u 148.148u 0 0.1u
-let vout = v(outp)-v(outn)
-let vsrc = v(sp_src)-v(sn_src)
-let vcf = v(cfout)-v(cfin)
-let icf = i(vcfin)
-let vsinkp = v(cassp)
-let vsinkn = v(cassn)
-let stackp = v(cassp)+@m.xcasp.msky130_fd_pr__nfet_01v8[vdsat]
-let stackn = v(cassn)+@m.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
-let casp = v(casdp)-stackp
-let casn = v(casdn)-stackn
-let fwd_inp = v(xdut.vboot)-v(inp)
-let fwd_inn = v(xdut.vboot)-v(inn)
-let fwd_tp = v(xdut.vboot)-v(xdut.xopen.xfbp.t)
-let fwd_tn = v(xdut.vboot)-v(xdut.xopen.xfbn.t)
-let fwd_topp = v(xdut.vboot)-v(xdut.xopen.xfbp.top)
-let fwd_topn = v(xdut.vboot)-v(xdut.xopen.xfbn.top)
-let fwd_m1p = v(xdut.vboot)-v(xdut.xopen.xprp.m1)
-let fwd_m1n = v(xdut.vboot)-v(xdut.xopen.xprn.m1)
-let fwd_gatep = v(xdut.vboot)-v(xdut.xopen.xprp.gate_q)
-let fwd_gaten = v(xdut.vboot)-v(xdut.xopen.xprn.gate_q)
-wrdata gain_pos.txt vout vsrc vcf icf vsinkp vsinkn stackp stackn casp casn fwd_inp fwd_inn fwd_tp fwd_tn fwd_topp fwd_topn fwd_m1p fwd_m1n fwd_gatep fwd_gaten
+* 5 fA into each input, then 5 fA out of it; margins printed after each
+foreach probe 5e-15 -5e-15
+  alter iprobep dc = $probe
+  alter iproben dc = $probe
+  if $probe > 0
+    set table = gain_pos.txt
+  else
+    set table = gain_neg.txt
+  end
+  op
+  let in_dc_err_mv = 1000*max(abs(v(inp)-v(vcm)), abs(v(inn)-v(vcm)))
+  print in_dc_err_mv
+  tran 0.1u 148.148u 0 0.1u
+  let vout = v(outp)-v(outn)
+  let vsrc = v(sp_src)-v(sn_src)
+  let vcf = v(cfout)-v(cfin)
+  let icf = i(vcfin)
+  let vsinkp = v(cassp)
+  let vsinkn = v(cassn)
+  let stackp = v(cassp)+@m.xcasp.msky130_fd_pr__nfet_01v8[vdsat]
+  let stackn = v(cassn)+@m.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
+  let casp = v(casdp)-stackp
+  let casn = v(casdn)-stackn
+  let fwd_inp = v(xdut.vboot)-v(inp)
+  let fwd_inn = v(xdut.vboot)-v(inn)
+  let fwd_tp = v(xdut.vboot)-v(xdut.xopen.xfbp.t)
+  let fwd_tn = v(xdut.vboot)-v(xdut.xopen.xfbn.t)
+  let fwd_topp = v(xdut.vboot)-v(xdut.xopen.xfbp.top)
+  let fwd_topn = v(xdut.vboot)-v(xdut.xopen.xfbn.top)
+  let fwd_m1p = v(xdut.vboot)-v(xdut.xopen.xprp.m1)
+  let fwd_m1n = v(xdut.vboot)-v(xdut.xopen.xprn.m1)
+  let fwd_gatep = v(xdut.vboot)-v(xdut.xopen.xprp.gate_q)
+  let fwd_gaten = v(xdut.vboot)-v(xdut.xopen.xprn.gate_q)
+  wrdata $table vout vsrc vcf icf vsinkp vsinkn stackp stackn casp casn fwd_inp fwd_inn fwd_tp fwd_tn fwd_topp fwd_topn fwd_m1p fwd_m1n fwd_gatep fwd_gaten
 
-* least Vds - Vdsat over the last two carrier periods, NMOS cascodes above;
-* printed after each probe sign
-let sinkm = min(v(cassp)-@m.xsinkpp.msky130_fd_pr__nfet_01v8[vdsat], v(cassn)-@m.xsinkpn.msky130_fd_pr__nfet_01v8[vdsat])
-let srcm = min(v(vdd)-v(topp)-abs(@m.xsrcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), v(vdd)-v(topn)-abs(@m.xsrcpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let pcasm = min(v(topp)-v(casdp)-abs(@m.xpcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), v(topn)-v(casdn)-abs(@m.xpcaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-meas tran sink_least min sinkm from=74.074u to=148.148u
-meas tran src_least min srcm from=74.074u to=148.148u
-meas tran pcas_least min pcasm from=74.074u to=148.148u
-let sink_margin_mv = 1000*sink_least
-let src_margin_mv = 1000*src_least
-let pcasc_margin_mv = 1000*pcas_least
-print sink_margin_mv src_margin_mv pcasc_margin_mv
-
-* 5 fA out of each input
-alter iprobep dc = -5f
-alter iproben dc = -5f
-op
-let in_dc_err_mv = 1000*max(abs(v(inp)-v(vcm)), abs(v(inn)-v(vcm)))
-print in_dc_err_mv
-tran 0.1u 148.148u 0 0.1u
-let vout = v(outp)-v(outn)
-let vsrc = v(sp_src)-v(sn_src)
-let vcf = v(cfout)-v(cfin)
-let icf = i(vcfin)
-let vsinkp = v(cassp)
-let vsinkn = v(cassn)
-let stackp = v(cassp)+@m.xcasp.msky130_fd_pr__nfet_01v8[vdsat]
-let stackn = v(cassn)+@m.xcasn.msky130_fd_pr__nfet_01v8[vdsat]
-let casp = v(casdp)-stackp
-let casn = v(casdn)-stackn
-let fwd_inp = v(xdut.vboot)-v(inp)
-let fwd_inn = v(xdut.vboot)-v(inn)
-let fwd_tp = v(xdut.vboot)-v(xdut.xopen.xfbp.t)
-let fwd_tn = v(xdut.vboot)-v(xdut.xopen.xfbn.t)
-let fwd_topp = v(xdut.vboot)-v(xdut.xopen.xfbp.top)
-let fwd_topn = v(xdut.vboot)-v(xdut.xopen.xfbn.top)
-let fwd_m1p = v(xdut.vboot)-v(xdut.xopen.xprp.m1)
-let fwd_m1n = v(xdut.vboot)-v(xdut.xopen.xprn.m1)
-let fwd_gatep = v(xdut.vboot)-v(xdut.xopen.xprp.gate_q)
-let fwd_gaten = v(xdut.vboot)-v(xdut.xopen.xprn.gate_q)
-wrdata gain_neg.txt vout vsrc vcf icf vsinkp vsinkn stackp stackn casp casn fwd_inp fwd_inn fwd_tp fwd_tn fwd_topp fwd_topn fwd_m1p fwd_m1n fwd_gatep fwd_gaten
-
-* least Vds - Vdsat over the last two carrier periods, NMOS cascodes above;
-* printed after each probe sign
-let sinkm = min(v(cassp)-@m.xsinkpp.msky130_fd_pr__nfet_01v8[vdsat], v(cassn)-@m.xsinkpn.msky130_fd_pr__nfet_01v8[vdsat])
-let srcm = min(v(vdd)-v(topp)-abs(@m.xsrcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), v(vdd)-v(topn)-abs(@m.xsrcpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let pcasm = min(v(topp)-v(casdp)-abs(@m.xpcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), v(topn)-v(casdn)-abs(@m.xpcaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-meas tran sink_least min sinkm from=74.074u to=148.148u
-meas tran src_least min srcm from=74.074u to=148.148u
-meas tran pcas_least min pcasm from=74.074u to=148.148u
-let sink_margin_mv = 1000*sink_least
-let src_margin_mv = 1000*src_least
-let pcasc_margin_mv = 1000*pcas_least
-print sink_margin_mv src_margin_mv pcasc_margin_mv
+  * least Vds - Vdsat over the last two carrier periods, NMOS cascodes above
+  let sinkm = min(v(cassp)-@m.xsinkpp.msky130_fd_pr__nfet_01v8[vdsat], v(cassn)-@m.xsinkpn.msky130_fd_pr__nfet_01v8[vdsat])
+  let srcm = min(v(vdd)-v(topp)-abs(@m.xsrcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), v(vdd)-v(topn)-abs(@m.xsrcpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let pcasm = min(v(topp)-v(casdp)-abs(@m.xpcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat]), v(topn)-v(casdn)-abs(@m.xpcaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  meas tran sink_least min sinkm from=74.074u to=148.148u
+  meas tran src_least min srcm from=74.074u to=148.148u
+  meas tran pcas_least min pcasm from=74.074u to=148.148u
+  let sink_margin_mv = 1000*sink_least
+  let src_margin_mv = 1000*src_least
+  let pcasc_margin_mv = 1000*pcas_least
+  print sink_margin_mv src_margin_mv pcasc_margin_mv
+end
 .endc
