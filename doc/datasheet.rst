@@ -129,7 +129,8 @@ The analog top level felpre has the pins below.
    * - vcm
      - input
      - 0.7 V common-mode reference, gate load only (the CMFB and the vboot
-       buffer)
+       buffer). Drive it from a source impedance of at most 100 kOhm up to a
+       few megahertz, the condition under which the pm_cm figures hold
    * - sel_4p
      - input
      - 1 selects the 4 pF range, 1.8 V CMOS level
@@ -862,7 +863,10 @@ on the outputs are nanoamperes, so no row judges it.
 5 Typical curves
 ----------------
 
-Every curve below is from the extracted core at tt, run by
+The curves below show the first generation's DC path of 1.3 to 2.2 GOhm,
+since they were drawn before the quiet input node of section 7 replaced it.
+Where they differ from section 4, as the noise at 27 kHz does, section 4
+holds. Each curve is from the extracted core at tt, run by
 ``make datasheet-plots``, which is
 ``signoff sim plots/felpre.toml spectrum response loop startup --corner tt -j 2``
 followed by scripts/datasheet_plots.py. The configuration plots/felpre.toml
@@ -874,14 +878,15 @@ sweep wider than the noise and ac benches and print the same figures at
 
    Differential and common-mode output noise, 2 pF range, tt, extracted
    core (``signoff sim plots/felpre.toml spectrum --corner tt``). Below a
-   few kilohertz the differential density rises toward the DC path's corner
-   near 50 Hz. The common-mode density peaks near 700 kHz.
+   few kilohertz the differential density rises toward the DC path's corner.
+   The common-mode density peaks near 700 kHz.
 
 .. figure:: plots/closed_loop_gain.png
 
    Closed-loop gain v(outp, outn) / v(sp, sn) in both ranges, tt, extracted
    core (``signoff sim plots/felpre.toml response --corner tt``). The
-   high-pass corner is 50 Hz in the 2 pF range and 25 Hz in the 4 pF range.
+   high-pass corner is 1/(2 pi R Cf), with R the DC path of section 7.1,
+   about 1.2 Hz at tt in the 2 pF range and half that in the 4 pF range.
    The 4 pF range rises 4.2 dB above its carrier gain near 12.6 MHz before
    it falls.
 
@@ -903,16 +908,18 @@ sweep wider than the noise and ac benches and print the same figures at
 5.1 Input pair sizing
 ~~~~~~~~~~~~~~~~~~~~~
 
-At the carrier the output noise is the OTA's input noise times the noise gain
-(Cs + Cp + Cin + Cf)/Cf, so a wider pair lowers its own noise but raises the
-gain applied to it. The trade-off is judged by the signal-to-noise ratio, as
-in Low-Noise Preamplifier for Capacitive Sensors (S. Iep, 1995), section 4.3,
-and not by the pair's noise voltage. The pair's width was therefore chosen
-from a closed-loop .noise sweep of the gate capacitance Cin of one input
-device at fixed drain current and length (L = 0.5 um, about 190 uA per
-device), plotted as output noise per unit of signal. Each point simulates the whole
-top level with the real bias, feedback and DC path, with the core as a
-schematic, because each point redraws the pair.
+The input pair was sized on the first generation's DC path, which the sweep,
+its plot and its table below show. At the carrier the output noise is the
+OTA's input noise times the noise gain (Cs + Cp + Cin + Cf)/Cf, so a wider
+pair lowers its own noise but raises the gain applied to it. The trade-off is
+judged by the signal-to-noise ratio, as in Low-Noise Preamplifier for
+Capacitive Sensors (S. Iep, 1995), section 4.3, and not by the pair's noise
+voltage. The pair's width was therefore chosen from a closed-loop .noise sweep
+of the gate capacitance Cin of one input device at fixed drain current and
+length (L = 0.5 um, about 190 uA per device), plotted as output noise per unit
+of signal. Each point simulates the whole top level with the real bias,
+feedback and DC path, with the core as a schematic, because each point redraws
+the pair.
 
 .. figure:: plots/input_sweep.png
 

@@ -439,3 +439,9 @@ each case, and the runs named in it are those of the repairs that followed.
      - the cmfb_range bench (``make cmfb-range``): 21.5 uA drawn from and
        30.4 uA pushed into each output at ss_cold, 53.1 and 60.8 uA at
        ff_hot, for 50 mV of common-mode error.
+   * - L11
+     - The curves' captions gave the first generation's 50 Hz high-pass
+       corner; vcm named no source impedance.
+     - low
+     - Corner given as 1/(2 pi R Cf); vcm driven from 100 kOhm or less.
+     - pm_cm row, vcm through 100 kOhm.
