@@ -863,10 +863,9 @@ on the outputs are nanoamperes, so no row judges it.
 5 Typical curves
 ----------------
 
-The curves below show the first generation's DC path of 1.3 to 2.2 GOhm,
-since they were drawn before the quiet input node of section 7 replaced it.
-Where they differ from section 4, as the noise at 27 kHz does, section 4
-holds. Each curve is from the extracted core at tt, run by
+The curves below show the first generation's DC path, since they were drawn
+before the quiet input node of section 7 replaced it. Where they differ from
+section 4, as the noise at 27 kHz does, section 4 holds. Each curve is from the extracted core at tt, run by
 ``make datasheet-plots``, which is
 ``signoff sim plots/felpre.toml spectrum response loop startup --corner tt -j 2``
 followed by scripts/datasheet_plots.py. The configuration plots/felpre.toml
